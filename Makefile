@@ -1,0 +1,37 @@
+PYTHON ?= python3
+BUILD := build
+
+# The machine's default kit is another one, so this is set here and never taken from the shell.
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+export PYTHONPATH := $(CURDIR)/src
+
+ARRAY_SPEC := sizing/pump_arrays.toml
+ARRAYS := pump_up_array pump_dn_array
+ARRAY_VIEWS := $(foreach a,$(ARRAYS),$(BUILD)/arrays/$(a).gds $(BUILD)/arrays/$(a).spice)
+SOURCES := $(shell find src -name '*.py')
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all arrays test pytest signoff clean
+
+all: arrays
+
+arrays: $(BUILD)/arrays/.done
+
+$(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES)
+	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
+	touch $@
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf $(BUILD)

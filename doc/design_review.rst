@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
+They worked concrete failing cases at the worst corner, and every fault they showed was accepted and
+fixed in the plan and the locked limits. This table keeps those faults in our own terms, with the
+test or run that covers each one. Where the part is not built yet, the row says so, and its items
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A mismatch figure taken as a magnitude folds the Monte Carlo spread. A zero-mean mismatch with
+       a sigma of 1.9 % (3 sigma is 5.7 %) reads 4.96 % as mean plus 3 sigma of the magnitude and
+       passes, and a correct sigma prediction then misses the 1.5 factor.
+     - high
+     - The pump bench prints the largest and the smallest signed mismatch over Vctrl. The limits
+       bound them at +5 % and -5 % with mean plus and minus 3 sigma, at 3.0 and 3.6 V at every
+       process corner. The prediction check uses the sigma of the signed mismatch at 1.65 V, and
+       the phase offset is signed too.
+     - The rows updn_mismatch_max, updn_mismatch_min and their Monte Carlo rows, included by
+       signoff/chargepump.toml. The pump_currents bench and the prediction check are not built
+       yet, so these rows are pending.
+   * - 2
+     - A V-to-I converter of one NMOS and rppd carries no current below its threshold V0 (0.47 V at
+       ff and 85 C to 0.73 V at ss and -20 C). At 2 MHz/V the loop would lock near 2.2 V at tt and
+       above 2.5 V at ss, 3.6 V and -20 C, outside the pump's 0.8 to 2.5 V.
+     - medium
+     - A fixed offset current from the bias block is added to the V-to-I output, which puts the tt
+       lock point near 1.65 V. The sizing tool takes Kvco and the lock window together from the
+       measured f(Vctrl), and the window must stay inside 1.0 to 2.3 V.
+     - Not built yet: the VCO, its f(Vctrl) run over the grid and the lock_frequency rows are
+       pending.
+   * - 3
+     - A C2 of 10.8 pF exceeds the largest MIM device (MIM.g, 5625 um2). The filter array then
+       needs about 195,000 um2 with its dummy ring, the PLL exceeds the 0.25 mm2 stretch, and the MIM
+       total passes the kit's recommended 174,800 um2 (MIM.gR).
+     - medium
+     - The design point moves to a 20 kHz bandwidth with b = 20 (C1 67 pF, C2 3.5 pF, R 529 kOhm),
+       about 47,000 um2 of active MIM. The array is budgeted with its real spacing and routing gaps,
+       and MIM dummies may be narrow strips.
+     - Not built yet: the loop filter array and the area stretch row are pending.
+   * - 4
+     - A placement check that looks only at centroids passes AABB/BBAA in a 2 x 4 array and
+       AAAA/BBBB/BBBB/AAAA in a 4 x 4 array, and finds nothing at all in a MIM array, which has no
+       gates.
+     - medium
+     - The check also compares each group's second moments with the declared pattern, rejects a
+       group that owns a whole row or column where that can be avoided, compares the group at every
+       site, finds MIM units on the MIM layer, and fails when it finds no unit.
+     - Partly built. The compiler's own tiling weighs second moments and owned rows and columns,
+       and tests/test_tiling.py checks centroids, moments against a hand calculation and owned
+       lines. The check on the GDS and the permuted_tiling fault are not built yet.
+   * - 5
+     - A rail start at half the nominal Icp Kvco product took 556 to 686 us in a behavioural loop.
+       A beta-multiplier bias falls about 23 % at ff, 3.6 V and -20 C, which brings the product
+       near half of nominal.
+     - medium
+     - EN holds VCTRL at the centre of the corner lock points, never at a rail. The bias keeps the
+       Icp Kvco product within plus or minus 30 % over the grid. The sizing tool predicts the lock
+       time at every corner, and a robustness run starts the loop from both rails.
+     - Not built yet: the bias block, the loop and the lock_time rows are pending.
+   * - 6
+     - A mismatch budget of 2 % systematic and 3 % random at 3 sigma adds up to exactly 5 %. A sigma
+       from 40 samples has a standard error of about 11 %, so a pump sized to the budget fails on
+       about half of all seeds.
+     - medium
+     - The pump is sized for at most 2 % random at 3 sigma and at most 1 % systematic, which leaves
+       2 % for the estimate. That needs about 313 um2 of source gate per matched group at
+       gm/ID = 10.
+     - Partly built. The provisional units in sizing/pump_arrays.toml give each group 320 um2 of
+       source gate (four units of 8 um by 10 um). The sizing tool that sets the area from fitted
+       coefficients and the mismatch rows are not built yet.
+   * - 7
+     - The kit's delvto_mm (7 mV um for hv NMOS, 4.5 mV um for hv PMOS) is a per-device sigma, while
+       Pelgrom's A_VT for a pair is sqrt(2) larger. Sizing with the per-device value raises the
+       random mismatch at 3 sigma from 3 % to 4.24 %, and a factor-of-2 hand check still passes.
+     - medium
+     - The fit states its convention (A_VT for a pair), and a two-device mirror Monte Carlo must
+       match the pair prediction of sigma(dI/I) within 10 %.
+     - Not built yet: the Pelgrom fit and the mirror Monte Carlo are pending.
+   * - 8
+     - The PLL benches at five corners with 20 Monte Carlo samples cost 7 to 9.4 lock runs, which is
+       21 to 28 minutes on two cores before DRC, LVS and extraction.
+     - medium
+     - Every landing runs the PLL at tt, ss and ff with the short Monte Carlo. A release adds the sf
+       and fs corners and the full grid. The first PLL issue times one extracted 600 us lock run
+       before bench lengths and counts are fixed.
+     - .ci/run prints the wall time of every step. The PLL configuration is not built yet.
+
+The reviewers also checked and found sound: the loop formulas and values, the 0.5 V headroom sum of
+the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
+the phase offset, the current budget (70 uA worst case against 100 uA), and the half-width fault,
+which moves the mismatch by about 13 %.

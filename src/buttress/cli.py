@@ -1,0 +1,39 @@
+import argparse
+import sys
+
+from .kit import KitError
+
+
+def _arrays(args):
+    from .arrays import layout, netlist, spec
+
+    arrays = spec.read(args.spec)
+    chosen = [a for a in arrays if not args.only or a.name in args.only]
+    unknown = sorted(set(args.only or ()) - {a.name for a in arrays})
+    if unknown:
+        raise spec.SpecError(f"{args.spec} has no array {unknown}")
+    for array in chosen:
+        path = netlist.write(array, args.out, args.spec)
+        print(f"{array.name}: netlist {path}")
+        if not args.netlist_only:
+            figures = layout.build(array, args.out)
+            print(f"{array.name}: layout {figures['gds']}, {figures['rows']} x {figures['columns']} sites, "
+                  f"{figures['width_um']:.2f} x {figures['height_um']:.2f} um, {figures['area_um2']:.0f} um2")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="buttress")
+    commands = parser.add_subparsers(dest="command", required=True)
+    arrays = commands.add_parser("arrays", help="compile the common-centroid arrays of a spec file")
+    arrays.add_argument("spec")
+    arrays.add_argument("--out", default="build/arrays")
+    arrays.add_argument("--only", nargs="*", help="array names")
+    arrays.add_argument("--netlist-only", action="store_true")
+    arrays.set_defaults(run=_arrays)
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (ValueError, RuntimeError, KitError) as error:
+        print(f"buttress: {error}", file=sys.stderr)
+        return 1

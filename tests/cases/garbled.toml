@@ -1,0 +1,2 @@
+[pump_up_array
+device = "pmos"

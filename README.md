@@ -1,0 +1,42 @@
+# buttress
+
+buttress sizes a 200 kHz to 3.2 MHz charge-pump PLL (N = 16) on the IHP SG13G2 thick-oxide devices
+(sg13_hv_nmos and sg13_hv_pmos at 3.3 V). It writes the PLL's matched parts as common-centroid
+arrays with dummies and guard rings, and keeps the layouts, testbenches and sign-off configuration of
+every block.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ |
+| `make test` | runs the pytest suite, then `signoff run` on every configuration in signoff/ |
+
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is still listed in signoff/pending, and the design is not signed off.
+
+## Tools
+
+The project needs these on the machine, and `.ci/run` stops when one is missing:
+
+- `signoff`, the sign-off command, which runs the kit's KLayout DRC, Magic and netgen LVS,
+  extraction and the specification's benches
+- the IHP SG13G2 kit under `$PDK_ROOT` (`PDK` is set to ihp-sg13g2 by the Makefile)
+- Magic, netgen, KLayout and ngspice
+- Python 3.11 or newer with numpy, scipy, klayout and gdstk (`pip install -e ".[test]"`)
+
+`.ci/run` installs the Python packages into `.venv`, builds, runs `make test` and prints
+signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| src/buttress/ | the tool: kit access, array compiler and netlister |
+| sizing/ | design targets, including the provisional unit sizes of the pump arrays |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes and the design review |
+| tests/ | the pytest suite, with own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
+
+The files under signoff/*.limits.toml and sizing/accuracy.toml are locked copies of the
+specification and are never edited here.
