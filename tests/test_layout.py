@@ -33,6 +33,19 @@ def test_units_too_narrow_for_tracks_fail(kit_env, tmp_path):
         layout.build(array, tmp_path)
 
 
+@pytest.mark.parametrize("width, fits", [(2.35, True), (2.34, False)])
+def test_track_limit_edge(kit_env, tmp_path, width, fits):
+    # Supply and two drain tracks at 0.6, 1.4 and 2.2 um, plus half a via pad, need 2.345 um of W
+    table = {"device": "nmos", "supply": "VSS", "source": {"w": width, "l": 1.0}, "cascode": {"w": width, "l": 0.5},
+             "groups": {"a": 2, "b": 2}}
+    array = spec.array_spec("edge_array", table)
+    if fits:
+        assert layout.build(array, tmp_path)["rows"] == 4
+    else:
+        with pytest.raises(layout.LayoutError, match="tracks need W of at least 2.345 um"):
+            layout.build(array, tmp_path)
+
+
 def test_wrong_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK", "nokit")
     (array,) = spec.read(CASES / "small_pmos_array.toml")

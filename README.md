@@ -23,7 +23,7 @@ The project needs these on the machine, and `.ci/run` stops when one is missing:
   extraction and the specification's benches
 - the IHP SG13G2 kit under `$PDK_ROOT` (`PDK` is set to ihp-sg13g2 by the Makefile)
 - Magic, netgen, KLayout and ngspice
-- Python 3.11 or newer with numpy, scipy, klayout and gdstk (`pip install -e ".[test]"`)
+- Python 3.11 or newer with klayout and gdstk (`pip install -e ".[test]"`)
 
 `.ci/run` installs the Python packages into `.venv`, builds, runs `make test` and prints
 signoff/pending.
