@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import tempfile
 from pathlib import Path
 
@@ -29,10 +30,10 @@ STRAP_TO_RING = 1500
 VIA = 190
 VIA_METAL = 145  # half of a via's metal pad
 POLY_PAD = 600
-WELL_MARGIN = 620  # NWell around a thick-oxide tie (NW.e1)
 POLY_PAD_HEIGHT = 640
 CONT_SIZE = 160
 CONT_BOTTOM = 330  # above the Activ top
+WELL_MARGIN = 620  # NWell around a thick-oxide tie (NW.e1)
 
 
 class LayoutError(RuntimeError):
@@ -42,7 +43,7 @@ class LayoutError(RuntimeError):
 @dataclasses.dataclass
 class Device:
     """A kit PCell copied to a static cell, with the places that routing needs."""
-    cell: object
+    cell: str
     activ: tuple  # x0, y0, x1, y1
     gate: tuple
     source_x: int  # centre of the left contact column
@@ -127,10 +128,14 @@ class _Kit:
         return cells
 
 
+def _cascode_x(source, cascode):
+    return source.activ[2] + SOURCE_TO_CASCODE - cascode.activ[0]
+
+
 def _unit(spec, source, cascode, cells, library):
     """Source, cascode, their bridge and the two gate contacts, for every site alike."""
     cell = gdstk.Cell(f"{spec.name}_unit")
-    cascode_x = source.activ[2] + SOURCE_TO_CASCODE - cascode.activ[0]
+    cascode_x = _cascode_x(source, cascode)
     cell.add(gdstk.Reference(cells[source.cell], (0, 0)))
     cell.add(gdstk.Reference(cells[cascode.cell], (cascode_x / 1000, 0)))
     height = max(source.activ[3], cascode.activ[3])
@@ -153,9 +158,8 @@ def _unit(spec, source, cascode, cells, library):
         _via(cell, VIA1, centre, height + line, (METAL1, METAL2))
 
     library.add(cell)
-    width = cascode_x + cascode.activ[2]
     columns = {"source": source.source_x, "mid": source.drain_x, "drain": cascode_x + cascode.drain_x}
-    return cell, width, height, low, columns
+    return cell, low, columns
 
 
 def build(spec, folder):
@@ -177,13 +181,13 @@ def build(spec, folder):
     # LADDER OF TAP STRIPS
     # Rows and strips alternate, so every device sits within a few um of a tie (LU.a, LU.b).
     tap_pcell = kit.TAPS[spec.device]
-    unit_probe = (source.activ[2] + SOURCE_TO_CASCODE - cascode.activ[0]) + cascode.activ[2]
-    pitch_x = unit_probe + UNIT_GAP
+    unit_width = _cascode_x(source, cascode) + cascode.activ[2]
+    pitch_x = unit_width + UNIT_GAP
     row_height = max(source.activ[3], cascode.activ[3])
     pitch_y = row_height + ROW_TO_TAP + TAP + TAP_TO_ROW
     ring_left = 0
     first_unit_x = ring_left + TAP + RING_TO_UNIT
-    ring_right = first_unit_x + (columns - 1) * pitch_x + unit_probe + RING_TO_UNIT
+    ring_right = first_unit_x + (columns - 1) * pitch_x + unit_width + RING_TO_UNIT
     ring_width = ring_right + TAP - ring_left
     row_y = [TAP + TAP_TO_ROW + r * pitch_y for r in range(rows)]
     strip_y = [0] + [y + row_height + ROW_TO_TAP for y in row_y]
@@ -193,18 +197,14 @@ def build(spec, folder):
     segment = strip_y[1] - TAP
     side = pcells.add("tap_side", tap_pcell, {"w": _um(segment), "l": _um(TAP)})
     cells = pcells.load(library)
-    unit, unit_width, _, track_limit, unit_columns = _unit(spec, source, cascode, cells, library)
-    if unit_width != unit_probe:
-        raise LayoutError("unit width changed while drawing")
+    unit, track_limit, unit_columns = _unit(spec, source, cascode, cells, library)
 
     for y in strip_y:
         top.add(gdstk.Reference(cells[across.name], (ring_left / 1000, y / 1000)))
-    for lower, upper in zip(strip_y, strip_y[1:]):
-        if upper - lower - TAP != segment:
-            raise LayoutError("tap segments differ in length")
+    for lower in strip_y[:-1]:
         for x in (ring_left, ring_right):
             # A side segment is a strip turned upright, so its contacts stay clear of the strips it abuts.
-            top.add(gdstk.Reference(cells[side.name], ((x + TAP) / 1000, (lower + TAP) / 1000), rotation=1.5707963267948966))
+            top.add(gdstk.Reference(cells[side.name], ((x + TAP) / 1000, (lower + TAP) / 1000), rotation=math.pi / 2))
     for x in (ring_left, ring_right):
         _rect(top, METAL1, x + 30, 30, x + TAP - 30, ring_top - 30)
 

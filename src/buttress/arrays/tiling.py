@@ -52,10 +52,11 @@ def centre(grid):
     return ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
 
 
-def moments(grid, group):
-    """Second moments (rr, cc, rc) of a group's sites about the grid's centre."""
+def moments(grid, group=None):
+    """Second moments (rr, cc, rc) of a group's sites about the grid's centre; of every site for None."""
     row_centre, column_centre = centre(grid)
-    sites = [(r - row_centre, c - column_centre) for r, row in enumerate(grid) for c, name in enumerate(row) if name == group]
+    sites = [(r - row_centre, c - column_centre) for r, row in enumerate(grid) for c, name in enumerate(row)
+             if group is None or name == group]
     if not sites:
         raise TilingError(f"group {group} has no site in the grid")
     count = len(sites)
@@ -70,7 +71,7 @@ def owned_lines(grid):
 
 
 def cost(grid, groups):
-    ideal = _all_moments(grid)
+    ideal = moments(grid)
     total = 0.0
     for name, count in groups.items():
         rr, cc, rc = moments(grid, name)
@@ -80,13 +81,6 @@ def cost(grid, groups):
     neighbours = sum(1 for row in grid for a, b in zip(row, row[1:]) if a == b)
     neighbours += sum(1 for column in zip(*grid) for a, b in zip(column, column[1:]) if a == b)
     return total + NEIGHBOUR_PENALTY * neighbours
-
-
-def _all_moments(grid):
-    row_centre, column_centre = centre(grid)
-    sites = [(r - row_centre, c - column_centre) for r in range(len(grid)) for c in range(len(grid[0]))]
-    count = len(sites)
-    return (sum(r * r for r, _ in sites) / count, sum(c * c for _, c in sites) / count, sum(r * c for r, c in sites) / count)
 
 
 def _pairs(rows, columns):
