@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
-They worked concrete failing cases at the worst corner, and every fault they showed was accepted and
-fixed in the plan and the locked limits. This table keeps those faults in our own terms, with the
+The plan's design review took place before any design work, with only the requirements and the plan
+as input. It worked concrete failing cases at the worst corner, and every fault it showed was accepted
+and fixed in the plan and the locked limits. This table keeps those faults in our own terms, with the
 test or run that covers each one. Where the part is not built yet, the row says so, and its items
 stand in signoff/pending.
 
@@ -95,7 +95,7 @@ stand in signoff/pending.
        before bench lengths and counts are fixed.
      - .ci/run prints the wall time of every step. The PLL configuration is not built yet.
 
-The reviewers also checked and found sound: the loop formulas and values, the 0.5 V headroom sum of
+The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of
 the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
 the phase offset, the current budget (70 uA worst case against 100 uA), and the half-width fault,
 which moves the mismatch by about 13 %.
