@@ -28,6 +28,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff: all
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -7,6 +7,10 @@ and fixed in the plan and the locked limits. This table keeps those faults in ou
 test or run that covers each one. Where the part is not built yet, the row says so, and its items
 stand in signoff/pending.
 
+The figures in the failing cases come from the review's own hand calculations, single-device ngspice
+operating points and behavioural loop model, not from runs of this project. The one figure of ours,
+the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28

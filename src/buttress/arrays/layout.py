@@ -132,13 +132,12 @@ def _cascode_x(source, cascode):
     return source.activ[2] + SOURCE_TO_CASCODE - cascode.activ[0]
 
 
-def _unit(spec, source, cascode, cells, library):
+def _unit(spec, source, cascode, height, cells, library):
     """Source, cascode, their bridge and the two gate contacts, for every site alike."""
     cell = gdstk.Cell(f"{spec.name}_unit")
     cascode_x = _cascode_x(source, cascode)
     cell.add(gdstk.Reference(cells[source.cell], (0, 0)))
     cell.add(gdstk.Reference(cells[cascode.cell], (cascode_x / 1000, 0)))
-    height = max(source.activ[3], cascode.activ[3])
     low = min(source.activ[3], cascode.activ[3])
 
     # MID NODE
@@ -187,7 +186,8 @@ def build(spec, folder):
     pitch_y = row_height + ROW_TO_TAP + TAP + TAP_TO_ROW
     ring_left = 0
     first_unit_x = ring_left + TAP + RING_TO_UNIT
-    ring_right = first_unit_x + (columns - 1) * pitch_x + unit_width + RING_TO_UNIT
+    units_right = first_unit_x + (columns - 1) * pitch_x + unit_width
+    ring_right = units_right + RING_TO_UNIT
     ring_width = ring_right + TAP - ring_left
     row_y = [TAP + TAP_TO_ROW + r * pitch_y for r in range(rows)]
     strip_y = [0] + [y + row_height + ROW_TO_TAP for y in row_y]
@@ -197,7 +197,7 @@ def build(spec, folder):
     segment = strip_y[1] - TAP
     side = pcells.add("tap_side", tap_pcell, {"w": _um(segment), "l": _um(TAP)})
     cells = pcells.load(library)
-    unit, track_limit, unit_columns = _unit(spec, source, cascode, cells, library)
+    unit, track_limit, unit_columns = _unit(spec, source, cascode, row_height, cells, library)
 
     for y in strip_y:
         top.add(gdstk.Reference(cells[across.name], (ring_left / 1000, y / 1000)))
@@ -217,13 +217,12 @@ def build(spec, folder):
     if spec.device == "pmos":
         _rect(top, NWELL, ring_left - WELL_MARGIN, -WELL_MARGIN, ring_right + TAP + WELL_MARGIN, ring_top + WELL_MARGIN)
         for y in row_y:
-            _rect(top, PSD, first_unit_x - 180, y - 400, first_unit_x + (columns - 1) * pitch_x + unit_width + 180, y + row_height + 400)
+            _rect(top, PSD, first_unit_x - 180, y - 400, units_right + 180, y + row_height + 400)
     _rect(top, THICKGATEOX, ring_left - WELL_MARGIN, -WELL_MARGIN, ring_right + TAP + WELL_MARGIN, ring_top + WELL_MARGIN)
 
     # TRACKS AND STRAPS
     nets = [spec.supply, GATE_PORT, CASCODE_PORT, *(group.upper() for group in groups)]
     strap_x = {net: ring_left - STRAP_TO_RING - j * STRAP_PITCH for j, net in enumerate(nets)}
-    right_end = first_unit_x + (columns - 1) * pitch_x + unit_width
     track_y = {net: TRACK_FIRST + j * TRACK_PITCH for j, net in enumerate([spec.supply, *(g.upper() for g in groups)])}
     if max(track_y.values()) + VIA_METAL > track_limit:
         raise LayoutError(f"{spec.name}: {len(track_y)} tracks need W of at least "
@@ -232,7 +231,7 @@ def build(spec, folder):
 
     def line(net, y):
         half = LINE_WIDTH // 2
-        _rect(top, METAL2, strap_x[net] - STRAP_WIDTH // 2, y - half, right_end, y + half)
+        _rect(top, METAL2, strap_x[net] - STRAP_WIDTH // 2, y - half, units_right, y + half)
         _via(top, VIA2, strap_x[net], y, (METAL2, METAL3))
         spans[net].append(y)
 
