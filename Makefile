@@ -12,7 +12,7 @@ ARRAY_VIEWS := $(foreach a,$(ARRAYS),$(BUILD)/arrays/$(a).gds $(BUILD)/arrays/$(
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all arrays test pytest signoff clean
+.PHONY: all arrays check-arrays pictures test pytest signoff clean
 
 all: arrays
 
@@ -22,7 +22,15 @@ $(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES)
 	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
 	touch $@
 
-test: pytest signoff
+# Placement symmetry and guard ring of every array, read from its GDS
+check-arrays: arrays
+	$(PYTHON) -m buttress check $(ARRAY_SPEC) --gds-dir $(BUILD)/arrays
+
+# Committed pictures for doc/arrays.rst, rendered again after a layout change
+pictures: arrays
+	for array in $(ARRAYS); do $(PYTHON) -m buttress picture $(BUILD)/arrays/$$array.gds doc/images/$$array.png || exit 1; done
+
+test: pytest check-arrays signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -98,3 +98,12 @@ def test_impossible_shape_fails():
 def test_garbled_groups_fail(groups, message):
     with pytest.raises(TilingError, match=message):
         tiling.place(groups)
+
+
+def test_loop_filter_counts():
+    # C1 : C2 is 9 : 1. Ten units leave both groups odd with no centre site, and twenty place in 4 x 5.
+    with pytest.raises(TilingError, match="cannot be placed common-centroid"):
+        tiling.place({"c1": 9, "c2": 1})
+    grid = tiling.place({"c1": 18, "c2": 2})
+    assert (len(grid), len(grid[0])) == (4, 5)
+    assert tiling.centroid(grid, "c2") == tiling.centre(grid)

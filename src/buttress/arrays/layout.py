@@ -161,13 +161,19 @@ def _unit(spec, source, cascode, height, cells, library):
     return cell, low, columns
 
 
-def build(spec, folder):
-    """Draw one array and write folder/NAME.gds. Returns the layout's figures."""
+def build(spec, folder, grid=None):
+    """Draw one array and write folder/NAME.gds. Returns the layout's figures.
+
+    grid is the placement to draw, dummy ring included; by default the spec's own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    grid = spec.placement()
+    grid = grid or spec.placement()
     rows, columns = len(grid), len(grid[0])
     groups = list(spec.groups)
+    strangers = sorted({name for row in grid for name in row} - set(groups) - {DUMMY})
+    if strangers:
+        raise LayoutError(f"{spec.name}: the placement holds {strangers}, which are not groups of the array")
 
     pcells = _Kit(spec.name, folder)
     pcell = kit.PCELLS[spec.device]

@@ -70,12 +70,18 @@ def owned_lines(grid):
     return found
 
 
-def cost(grid, groups):
+def moment_error(grid, groups):
+    """How far the groups' second moments stand from those of the whole grid, weighted by unit count."""
     ideal = moments(grid)
     total = 0.0
     for name, count in groups.items():
         rr, cc, rc = moments(grid, name)
         total += count * (abs(rr - ideal[0]) + abs(cc - ideal[1]) + abs(rc - ideal[2]))
+    return total
+
+
+def cost(grid, groups):
+    total = moment_error(grid, groups)
     if len(grid) > 1 and len(grid[0]) > 1:
         total += OWNED_LINE_PENALTY * len(owned_lines(grid))
     neighbours = sum(1 for row in grid for a, b in zip(row, row[1:]) if a == b)
