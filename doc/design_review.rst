@@ -59,9 +59,10 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The check also compares each group's second moments with the declared pattern, rejects a
        group that owns a whole row or column where that can be avoided, compares the group at every
        site, finds MIM units on the MIM layer, and fails when it finds no unit.
-     - Partly built. The compiler's own tiling weighs second moments and owned rows and columns,
-       and tests/test_tiling.py checks centroids, moments against a hand calculation and owned
-       lines. The check on the GDS and the permuted_tiling fault are not built yet.
+     - The placement-symmetry check on the GDS (``make check-arrays``) and its tests in
+       tests/test_symmetry.py, where both tilings fail as drawn and as declared, a MIM array is found
+       and grouped, and an empty or truncated GDS fails. The permuted_tiling fault of
+       signoff/chargepump.toml is caught by it.
    * - 5
      - A rail start at half the nominal Icp Kvco product took 556 to 686 us in a behavioural loop.
        A beta-multiplier bias falls about 23 % at ff, 3.6 V and -20 C, which brings the product
@@ -98,8 +99,37 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        and fs corners and the full grid. The first PLL issue times one extracted 600 us lock run
        before bench lengths and counts are fixed.
      - .ci/run prints the wall time of every step. The PLL configuration is not built yet.
+   * - 9
+     - C1 : C2 is 9 : 1 at b = 10. The fewest units are ten of 5 pF, one for C2 and nine for C1,
+       both odd, in a 2 x 5 array without a centre site, so neither group can be placed
+       common-centroid. Thirty units fail the same way.
+     - medium
+     - The C2 count is even. Twenty units of 2.5 pF in a 4 x 5 array is the first count that places.
+     - The tiling test ``test_loop_filter_counts`` (ten units fail, twenty place in 4 x 5). The loop
+       filter's array and its symmetry check are not built yet.
+   * - 10
+     - While the loop slews, VCTRL sits Icp R = 1.12 V above C1. At 3.0 V with the lock point at
+       2.3 V and Icp Kvco at 0.7 of nominal, the UP stack runs out of compliance and lock takes
+       151 us.
+     - low
+     - The lock point is held at or below 2.1 V at 3.0 V by the VCO's offset current, and the sizing
+       tool's lock-time prediction models the pump's compliance.
+     - Not built yet: the VCO's lock-window run and the lock-time prediction are pending.
+   * - 11
+     - Twenty filter units with a ring of full-size dummy units need about 75,000 um2, and eighty
+       about 57,200 um2, over the 55,000 um2 budget.
+     - low
+     - The array is budgeted with narrow-strip MIM dummies.
+     - Not built yet: the loop filter array and the area stretch row are pending. The symmetry check
+       as it stands needs every dummy on the unit grid (Pump arrays, Limits of the checks).
 
 The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of
 the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
 the phase offset, the current budget (70 uA worst case against 100 uA), and the half-width fault,
 which moves the mismatch by about 13 %.
+
+Rows 9 to 11 come from a second review of the change from b = 20 to b = 10 (C1 45 pF, C2 5.0 pF,
+R 559 kOhm), which took the lock time over the corners from at most 211 us to at most 141 us in the
+review's behavioural loop. Row 3's design point is therefore superseded by b = 10.
+The second review found the filter values sound, with a phase margin of 47.4 to 50.6 deg including
+the reference sampling over 0.7 to 1.3 of the nominal Icp Kvco.

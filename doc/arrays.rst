@@ -1,0 +1,380 @@
+Pump arrays
+===========
+
+The charge pump takes its matched currents from two common-centroid arrays, pump_up_array (PMOS, on
+VDD) and pump_dn_array (NMOS, on VSS). Both are written by the array compiler in
+src/buttress/arrays/ from the unit sizes and groups in sizing/pump_arrays.toml. Every site of an array
+holds the same unit, a source device in series with a cascode, drawn from the kit's pmosHV or nmosHV
+PCell (sg13_hv_pmos or sg13_hv_nmos). A group is a set of units whose cascode drains are joined, and
+its port carries the sum of their currents.
+
+The provisional units are the same in both arrays: the source device is 8 um wide and 10 um long, the
+cascode 8 um wide and 1 um long, and every group has four units. The compiler writes a GDS and a SPICE
+subcircuit for each array. The netlist is written from the placement and never from the GDS, so LVS
+compares two independent views of the same pattern.
+
+The figures below come from ``python -m buttress arrays sizing/pump_arrays.toml --out build/arrays``.
+Sites count the dummy ring, and the size is the bounding box of the top cell, port straps included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Device
+     - Groups
+     - Sites (rows x columns)
+     - Size
+     - Area
+   * - pump_up_array
+     - PMOS
+     - ref, up
+     - 4 x 6
+     - 92.98 x 51.44 um
+     - 4783 um2
+   * - pump_dn_array
+     - NMOS
+     - ref, leg, dn
+     - 5 x 6
+     - 94.18 x 63.74 um
+     - 6003 um2
+
+Common-centroid tiling
+----------------------
+
+The tiling assigns a group to every site of the inner grid. We try the grid shapes that hold exactly
+the number of units, smallest perimeter first and wide before tall, and keep the first shape that gives
+a common-centroid pattern. Within a shape, the pattern must put the centroid of every group exactly on
+the centre of the grid, and among those patterns we take the one of least cost:
+
+* the second moments (row, column and cross) of each group about the centre, compared with those of
+  the whole grid and weighted by the group's unit count
+* a heavy penalty for every row or column that is owned by one group, which is avoided wherever the
+  shape allows it
+* a light penalty for every pair of same-group neighbours, which mostly decides between patterns of
+  equal moments
+
+For small arrays the search is exhaustive. Every distinct assignment of group names to sites is
+listed, those off the centre are dropped, and the first of least cost is kept, so the result is
+repeatable. Above 50,000 assignments we switch to a point-symmetric local search. Each site is paired
+with its mirror through the centre and both get the same group, which puts every centroid on the
+centre by construction. A group with an odd unit count takes the centre site, which needs an odd grid
+and exactly one odd group. The search starts from an interleaved order and swaps pairs while the cost
+falls, so it finds a good pattern rather than the best one. Both pump arrays are well below the limit
+(70 assignments for pump_up_array and 34,650 for pump_dn_array, the multinomial counts of their
+groups) and are searched exhaustively.
+
+The patterns below are printed from ``spec.read('sizing/pump_arrays.toml')`` and each array's
+``placement()``, dummy ring included. Row 0 is the bottom row, and the tables show the top row first.
+
+.. list-table:: pump_up_array
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - 3
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+   * - 2
+     - dummy
+     - up
+     - ref
+     - ref
+     - up
+     - dummy
+   * - 1
+     - dummy
+     - ref
+     - up
+     - up
+     - ref
+     - dummy
+   * - 0
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+
+.. list-table:: pump_dn_array
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - 4
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+   * - 3
+     - dummy
+     - leg
+     - ref
+     - ref
+     - dn
+     - dummy
+   * - 2
+     - dummy
+     - dn
+     - dn
+     - leg
+     - leg
+     - dummy
+   * - 1
+     - dummy
+     - ref
+     - leg
+     - dn
+     - ref
+     - dummy
+   * - 0
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+
+In pump_up_array both groups match the moments of the grid exactly, and no row or column belongs to
+one group. For the 3 x 4 core of pump_dn_array the exhaustive search finds no centred pattern that
+matches all three groups. The chosen one places ref on the outer rows of the core only, while leg and
+dn share the middle row and lean in opposite diagonal directions.
+
+Dummy ring
+----------
+
+One ring of dummy units surrounds the core, so every active unit sees the same neighbours on all four
+sides. A dummy is the same unit cell as an active site. Its source, middle node and drain go to the
+supply track of its row, and its two gates stay on the row's VG and VC lines, the same lines as its
+active neighbours. Every dummy is therefore a real device to extraction, and LVS merges the parallel
+dummies into one source device and one cascode device on the supply. A missing dummy changes the
+merged dummy width and shows up as a mismatch. The netlists hold 16 dummy units in pump_up_array and
+18 in pump_dn_array.
+
+Tap ladder and guard ring
+-------------------------
+
+The kit's latch-up rules LU.a and LU.b allow at most 20 um from any part of a device's Activ to its
+N-well or substrate tie. The compiler therefore draws a
+ladder of tap strips rather than a plain ring:
+
+* a horizontal strip below the first row, above the last row and between every pair of rows
+* a vertical side strip at each end, made of upright segments between the horizontal strips
+* a Metal1 bar over each side strip along the full height, which joins all strips
+
+The outer strips (bottom, top and the two sides) form the guard ring. The strips lie 1.0 um below and
+2.3 um above the Activ of each row (TAP_TO_ROW and ROW_TO_TAP in layout.py). With W = 8 um
+no point of an Activ is more than 5.7 um from a strip, a hand calculation from these spacings. In
+pump_up_array the strips are ntap on VDD inside the N-well that covers the whole array. In
+pump_dn_array they are ptap on VSS in the substrate. The supply track of every row is tied to the left
+side bar with a Via1.
+
+Routing and ports
+-----------------
+
+Each row carries Metal2 lines for VG and VC above its units, and Metal2 tracks across the units for
+the supply and for every group that has a unit in that row. Unit drains drop onto the track of their
+group with a Via1. The lines and tracks run left past the ring to Metal3 straps, one for each net.
+Every port is such a strap with a Metal3 pin shape and a Metal3 text label, and the subcircuit lists
+the ports in the order of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - pump_up_array
+     - pump_dn_array
+     - Connects
+   * - Supply
+     - VDD
+     - VSS
+     - Unit sources, bulk, dummies and the tap ladder
+   * - VG
+     - VG
+     - VG
+     - Gates of the source devices, dummies included
+   * - VC
+     - VC
+     - VC
+     - Gates of the cascodes, dummies included
+   * - Group outputs
+     - REF, UP
+     - REF, LEG, DN
+     - Cascode drains of the group's units
+
+Pictures
+--------
+
+The two pictures are rendered from the GDS files by KLayout with the kit's layer colours, through
+src/buttress/arrays/picture.py. They are generated files, so they are rendered again rather than
+edited. The units, the tap ladder between the rows and the Metal3 port straps on the left are visible
+in both.
+
+.. figure:: images/pump_up_array.png
+   :width: 100%
+
+   pump_up_array: four rows of six units in the N-well, with the ntap ladder and the VDD, VG, VC,
+   REF and UP straps.
+
+.. figure:: images/pump_dn_array.png
+   :width: 100%
+
+   pump_dn_array: five rows of six units, with the ptap ladder and the VSS, VG, VC, REF, LEG and DN
+   straps.
+
+Checks on the drawn arrays
+--------------------------
+
+Two checks read each array's GDS after it is built. ``buttress check sizing/pump_arrays.toml`` runs
+both on every array, and ``make check-arrays`` and ``make test`` call it. Neither check reads the
+compiler's netlist or its placement to find the units. Only the declared pattern, the compiler's
+placement of the groups, is taken from the compiler, as the reference that the drawn pattern is held
+to.
+
+Extraction
+~~~~~~~~~~
+
+The array's top cell (the one named after the array) is flattened, and klayout.db extracts its devices
+and nets with the kit's layers:
+
+* a MOS unit is found by its gate (Activ under GatPoly), P or N by pSD and NWell
+* a MIM unit is found on the MIM layer, with its top plate joined through Vmim to TopMetal1
+* nets are joined from diffusion through Cont and every metal and via up to TopMetal2, and take
+  their names from the text labels on each metal
+* taps are Activ without GatPoly, ntap inside NWell and ptap with pSD outside it
+
+A unit's group is the port that its channel reaches, following unlabelled nets through the other
+devices of its stack. A MOS source therefore reaches its group through its cascode. The supply, a
+labelled net that reaches a tap, is left out, and a unit that reaches no other port is a dummy. A unit
+that reaches two ports fails the check. A MIM unit's group is its top plate's port.
+
+Placement symmetry
+~~~~~~~~~~~~~~~~~~
+
+The units are sorted by kind, which is the net of their gate (VG for the sources, VC for the cascodes)
+or MIM. The units of one kind must fill a grid of rows and columns, where units within 0.5 um of each
+other in x or in y share a column or a row. Each kind is then held to these rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60
+
+   * - Rule
+     - Fails where
+   * - units
+     - no MOS gate and no MIM plate is found
+   * - grid
+     - a site is empty or holds two units
+   * - alike
+     - the active units differ in W and L (or in plate size); dummies are left to the merged dummy
+       width in LVS
+   * - centroid
+     - a group's centroid, taken on the drawn positions, lies more than 5 nm (the layout grid) from
+       the centre of the sites
+   * - moments
+     - a group's second moments (rr, cc, rc, in site pitches) differ from the declared pattern's, or
+       the groups' moment error (the tiling's cost term) exceeds that of the tiling's least-cost
+       placement of the same counts in the same shape
+   * - owned lines
+     - a group holds a whole active row or column while the other groups together hold at least one
+       unit for every line in that direction
+   * - declared pattern
+     - the grid found differs in shape, or at any site, from the declared pattern
+
+The moment rule against the least-cost placement catches a bad tiling that is also declared, such as
+AABB/BBAA in a 2 x 4 array. Its centroids sit on the centre, but its diagonal moments are 0.5 and
+-0.5, where the least-cost tiling has 0 for both.
+
+Guard ring
+~~~~~~~~~~
+
+The taps are merged, and the ring passes where one tap polygon holds every unit (gate or MIM plate)
+inside its holes and is tied to a port. A gap in the outer ring opens the holes of the rows beside it
+to the outside, so their units lie in no hole. The inner strips of the ladder are not part of the ring,
+and a gap in one of them only merges two holes.
+
+Results
+~~~~~~~
+
+These figures are printed by ``make check-arrays`` on the arrays built from sizing/pump_arrays.toml.
+Both checks pass on both arrays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Units found
+     - Sites
+     - Centroid offsets
+     - Moment error (least-cost)
+     - Guard ring
+   * - pump_up_array
+     - 24 on VG, 24 on VC
+     - 4 x 6, as declared
+     - 0.00 nm for ref and up
+     - 0 (0)
+     - one ring on VDD, 4 holes, 48 of 48 units inside
+   * - pump_dn_array
+     - 30 on VG, 30 on VC
+     - 5 x 6, as declared
+     - 0.00 nm for ref, leg and dn
+     - 4.667 (4.667)
+     - one ring on VSS, 5 holes, 60 of 60 units inside
+
+The moment error of pump_dn_array is not zero because ref holds the outer rows of the core (rr 1.0)
+while leg and dn hold 0.5. The check holds it to the tiling's own least-cost placement, so it cannot
+tell whether another shape would do better.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Three faults of the specification are patches in tests/faults/, planted by ``signoff run`` in a copy of
+the project, which rebuilds the arrays with ``make -B arrays``. The results come from ``signoff run
+signoff/chargepump.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - dropped_dummy
+     - the netlister leaves out one source dummy of pump_up_array
+     - lvs of pump_up_array (the merged dummy is W = 120 um in the schematic and 128 um in the layout)
+   * - permuted_tiling
+     - the tiling rotates the bottom row of every core by one site
+     - the symmetry check (the centroids of ref and up move 6,880 nm, half a column pitch); lvs passes,
+       because netlist and layout agree
+   * - guard_ring_removed
+     - pump_up_array is drawn without the outer strips of its ladder
+     - the guard-ring check (none of the 48 units lies in a ring); drc and lvs pass, because the inner
+       strips still tie the N-well
+
+Limits of the checks
+~~~~~~~~~~~~~~~~~~~~
+
+* Every unit of a kind, dummies included, must sit on one grid. Narrow-strip MIM dummies, which the
+  loop filter's array may use, would leave that grid and fail the check as it stands.
+* The least-cost placement is the tiling's own, so a fault in the tiling's cost would be shared by the
+  compiler and the check.
+* The owned-line rule is a counting rule. It passes the compiler's patterns for every group set in
+  tests/test_symmetry.py, but it is not proven that a common-centroid pattern which shares every such
+  line exists for every count and shape.

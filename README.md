@@ -10,7 +10,10 @@ every block.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ |
-| `make test` | runs the pytest suite, then `signoff run` on every configuration in signoff/ |
+| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, then `signoff run` on every configuration in signoff/ |
+
+`make check-arrays` runs the array checks alone, and `make pictures` renders the pictures of
+doc/arrays.rst again from the built GDS.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
@@ -35,7 +38,7 @@ signoff/pending.
 | src/buttress/ | the tool: kit access, array compiler and netlister |
 | sizing/ | design targets, including the provisional unit sizes of the pump arrays |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | design notes (the arrays and their checks) and the design review |
 | tests/ | the pytest suite, with own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
 
 The files under signoff/*.limits.toml and sizing/accuracy.toml are locked copies of the
