@@ -371,6 +371,9 @@ signoff/chargepump.toml``.
 Limits of the checks
 ~~~~~~~~~~~~~~~~~~~~
 
+* No rule asks for a regular pitch. A unit may sit up to 0.5 um off its site, and two units of one
+  group moved 200 nm in opposite directions keep every centroid and moment and pass. The case stays
+  in tests/test_symmetry.py as an expected failure.
 * Every unit of a kind, dummies included, must sit on one grid. Narrow-strip MIM dummies, which the
   loop filter's array may use, would leave that grid and fail the check as it stands.
 * The least-cost placement is the tiling's own, so a fault in the tiling's cost would be shared by the

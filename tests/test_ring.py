@@ -78,3 +78,8 @@ def test_command_line(kit_env, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "small_pmos_array symmetry: PASS" in printed
     assert "small_pmos_array guard ring: FAIL the guard ring is open or missing" in printed
+
+
+def test_command_line_unknown_array_fails(tmp_path, capsys):
+    assert cli.main(["check", str(CASES / "small_pmos_array.toml"), "--gds-dir", str(tmp_path), "--only", "absent_array"]) == 1
+    assert "no array ['absent_array']" in capsys.readouterr().err

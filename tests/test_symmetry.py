@@ -74,6 +74,19 @@ def test_centroid_tolerance(kit_env, tmp_path, dx, passes):
         assert any("the centroid of a is 5.25 nm off the centre" in failure for failure in report.failures)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: units off their pitch in opposite directions keep every "
+                                        "centroid and moment, and no rule asks for a regular pitch")
+def test_units_off_pitch_fail(kit_env, tmp_path):
+    array = array_of("pitch", {"groups": {"a": 4, "b": 4}})
+    layout.build(array, tmp_path)
+    declared = array.placement()
+    sites = [(r, c) for r, line in enumerate(declared) for c, group in enumerate(line) if group == "a"]
+    edits.shift_unit(tmp_path / "pitch.gds", tmp_path / "once.gds", *sites[0], 200)
+    edits.shift_unit(tmp_path / "once.gds", tmp_path / "twice.gds", *sites[-1], -200)
+    report = symmetry.check(extract.extract(tmp_path / "twice.gds"), declared, "pitch")
+    assert not report.passed, report.text()
+
+
 # MIM ARRAYS
 
 def test_mim_array_found_and_grouped(kit_env, tmp_path):
@@ -180,7 +193,7 @@ def test_centroid_offsets_against_hand_calculation(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_unlike_units_fail(reverse):
-    units = [Unit("VG", x, 0.0, group, (), size) for x, group, size in
+    units = [Unit("VG", x, 0.0, group, size) for x, group, size in
              [(0, "a", (8.0, 10.0)), (1000, "b", (8.0, 10.0)), (2000, "b", (4.0, 10.0)), (3000, "a", (8.0, 10.0))]]
     if reverse:
         units.reverse()

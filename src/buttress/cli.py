@@ -4,15 +4,20 @@ import sys
 from .kit import KitError
 
 
-def _arrays(args):
-    from .arrays import layout, netlist, spec
+def _chosen(args):
+    from .arrays import spec
 
     arrays = spec.read(args.spec)
-    chosen = [a for a in arrays if not args.only or a.name in args.only]
     unknown = sorted(set(args.only or ()) - {a.name for a in arrays})
     if unknown:
         raise spec.SpecError(f"{args.spec} has no array {unknown}")
-    for array in chosen:
+    return [a for a in arrays if not args.only or a.name in args.only]
+
+
+def _arrays(args):
+    from .arrays import layout, netlist
+
+    for array in _chosen(args):
         path = netlist.write(array, args.out, args.spec)
         print(f"{array.name}: netlist {path}")
         if not args.netlist_only:
@@ -23,15 +28,10 @@ def _arrays(args):
 
 
 def _check(args):
-    from .arrays import extract, ring, spec, symmetry
+    from .arrays import extract, ring, symmetry
 
-    arrays = spec.read(args.spec)
-    chosen = [a for a in arrays if not args.only or a.name in args.only]
-    unknown = sorted(set(args.only or ()) - {a.name for a in arrays})
-    if unknown:
-        raise spec.SpecError(f"{args.spec} has no array {unknown}")
     status = 0
-    for array in chosen:
+    for array in _chosen(args):
         found = extract.extract(f"{args.gds_dir}/{array.name}.gds", array.name)
         for report in (symmetry.check(found, array.placement(), array.name), ring.check(found, array.name)):
             print(report.text())

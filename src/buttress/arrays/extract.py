@@ -24,7 +24,6 @@ class Unit:
     x: float  # centre, nm
     y: float
     group: str  # lower-case port name, or dummy
-    nets: tuple = ()  # every port that the unit reaches
     size: tuple = ()  # W and L of a MOS device, width and height of a MIM plate, um
 
 
@@ -198,7 +197,7 @@ def extract(path, name=None):
         x, y = round(centre.x / layout.dbu) * nm, round(centre.y / layout.dbu) * nm
         reached = _reached(device, devices_on, set(supplies))
         units.append(Unit(gate.expanded_name() if gate is not None else "open gate", x, y,
-                          _group(reached, f"({x / 1000:g}, {y / 1000:g}) um"), tuple(sorted(reached)),
+                          _group(reached, f"({x / 1000:g}, {y / 1000:g}) um"),
                           (round(device.parameter("W"), 4), round(device.parameter("L"), 4))))
 
     # MIM UNITS
@@ -208,7 +207,7 @@ def extract(path, name=None):
         box = polygon.bbox()
         x, y = box.center().x * nm, box.center().y * nm
         reached = {net.name} if net is not None and net.name and net.name not in supplies else set()
-        units.append(Unit(MIM_KIND, x, y, _group(reached, f"({x / 1000:g}, {y / 1000:g}) um"), tuple(sorted(reached)),
+        units.append(Unit(MIM_KIND, x, y, _group(reached, f"({x / 1000:g}, {y / 1000:g}) um"),
                           (round(box.width() * nm / 1000, 4), round(box.height() * nm / 1000, 4))))
 
     # Flat copies, because deep regions die with the extractor
