@@ -108,6 +108,17 @@ def test_mim_array_tiling_checked(kit_env, tmp_path):
     assert any("4 sites differ from the declared pattern" in failure for failure in report.failures)
 
 
+def test_units_on_no_port_fail(kit_env, tmp_path):
+    rows = [["c1", "c2"], ["c2", "c1"]]
+    mim_array.write(tmp_path / "mim.gds", rows)
+    edits.drop_label(tmp_path / "mim.gds", tmp_path / "once.gds", "C1")
+    edits.drop_label(tmp_path / "once.gds", tmp_path / "unlabelled.gds", "C2")
+    report = symmetry.check(extract.extract(tmp_path / "unlabelled.gds"), rows, "unlabelled")
+    assert not report.passed
+    assert any("every unit reads as a dummy" in failure for failure in report.failures), report.text()
+    assert any("4 sites differ from the declared pattern" in failure for failure in report.failures), report.text()
+
+
 # MISSING AND GARBLED INPUTS
 
 def test_empty_gds_finds_no_unit(kit_env, tmp_path):

@@ -90,15 +90,20 @@ def active(grid):
     return [row[columns[0]:columns[-1] + 1] for row in grid[rows[0]:rows[-1] + 1]]
 
 
+def _counts(grid):
+    counts = {}
+    for row in grid:
+        for group in row:
+            counts[group] = counts.get(group, 0) + 1
+    return counts
+
+
 def shareable_owned_lines(grid):
     """Active rows and columns held by one group, where the other groups have a unit to spare for each line."""
     inner = active(grid)
     if not inner:
         return []
-    counts = {}
-    for row in inner:
-        for group in row:
-            counts[group] = counts.get(group, 0) + 1
+    counts = _counts(inner)
     total = sum(count for group, count in counts.items() if group != DUMMY)
     found = []
     for line, index, group in tiling.owned_lines(inner):
@@ -126,10 +131,9 @@ def _moments(grid, group):
 def ideal_error(grid):
     """The moment error of the active sites, and that of the tiling's least-cost placement of the same counts."""
     inner = active(grid)
-    counts = {}
-    for row in inner:
-        for group in row:
-            counts[group] = counts.get(group, 0) + 1
+    if not inner:
+        raise SymmetryError("every unit reads as a dummy, so no group reaches a port")
+    counts = _counts(inner)
     if DUMMY in counts:
         raise SymmetryError(f"{counts[DUMMY]} dummies sit among the active sites")
     try:
