@@ -245,9 +245,9 @@ Checks on the drawn arrays
 
 Two checks read each array's GDS after it is built. ``buttress check sizing/pump_arrays.toml`` runs
 both on every array, and ``make check-arrays`` and ``make test`` call it. Neither check reads the
-compiler's netlist or its placement to find the units. Only the declared pattern, the compiler's
-placement of the groups, is taken from the compiler, as the reference that the drawn pattern is held
-to.
+compiler's netlist or its placement to find the units or their groups. Two references come from the
+compiler's tiling: the declared pattern (the placement that the compiler drew) and the least-cost
+placement of the counts found, which the moment rule compares with.
 
 Extraction
 ~~~~~~~~~~
