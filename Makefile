@@ -8,7 +8,6 @@ export PYTHONPATH := $(CURDIR)/src
 
 ARRAY_SPEC := sizing/pump_arrays.toml
 ARRAYS := pump_up_array pump_dn_array
-ARRAY_VIEWS := $(foreach a,$(ARRAYS),$(BUILD)/arrays/$(a).gds $(BUILD)/arrays/$(a).spice)
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -347,8 +347,10 @@ Planted faults
 ~~~~~~~~~~~~~~
 
 Three faults of the specification are patches in tests/faults/, planted by ``signoff run`` in a copy of
-the project, which rebuilds the arrays with ``make -B arrays``. The results come from ``signoff run
-signoff/chargepump.toml``.
+the project, which rebuilds the arrays with ``make -B arrays``. The catches come from ``signoff run
+signoff/chargepump.toml``. The drc and lvs results of the patched arrays come from a copy of the
+project with each patch applied, rebuilt and run through ``signoff run signoff/chargepump.toml --only
+drc,lvs``.
 
 .. list-table::
    :header-rows: 1

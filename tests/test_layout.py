@@ -51,3 +51,16 @@ def test_wrong_kit_fails(monkeypatch, tmp_path):
     (array,) = spec.read(CASES / "small_pmos_array.toml")
     with pytest.raises(KitError, match="nokit"):
         layout.build(array, tmp_path)
+
+
+@pytest.mark.parametrize("grid", [[], [[]], [["a", "b"], ["a"]]])
+def test_garbled_placement_fails(kit_env, tmp_path, grid):
+    (array,) = spec.read(CASES / "small_pmos_array.toml")
+    with pytest.raises(layout.LayoutError, match="non-empty grid"):
+        layout.build(array, tmp_path, grid=grid)
+
+
+def test_placement_with_a_stranger_fails(kit_env, tmp_path):
+    (array,) = spec.read(CASES / "small_pmos_array.toml")
+    with pytest.raises(layout.LayoutError, match=r"\['c'\], which are not groups"):
+        layout.build(array, tmp_path, grid=[["a", "b"], ["b", "c"]])

@@ -168,7 +168,9 @@ def build(spec, folder, grid=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    grid = grid or spec.placement()
+    grid = spec.placement() if grid is None else grid
+    if not grid or not grid[0] or len({len(row) for row in grid}) != 1:
+        raise LayoutError(f"{spec.name}: the placement must be a non-empty grid of rows of equal length")
     rows, columns = len(grid), len(grid[0])
     groups = list(spec.groups)
     strangers = sorted({name for row in grid for name in row} - set(groups) - {DUMMY})
