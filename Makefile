@@ -7,19 +7,31 @@ export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(CURDIR)/src
 
 ARRAY_SPEC := sizing/pump_arrays.toml
+DEVICE_SETTINGS := sizing/devices.toml
 ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all arrays check-arrays pictures test pytest signoff clean
+.PHONY: all arrays devices check-arrays check-devices pictures plots test pytest signoff clean
 
-all: arrays
+all: arrays devices
 
 arrays: $(BUILD)/arrays/.done
 
 $(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES)
 	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
 	touch $@
+
+# gm/ID tables and the Pelgrom fit, rebuilt only when their settings or code change
+devices: $(BUILD)/devices/.done
+
+$(BUILD)/devices/.done: $(DEVICE_SETTINGS) $(wildcard src/buttress/devices/*.py) src/buttress/kit.py
+	$(PYTHON) -m buttress devices build $(DEVICE_SETTINGS) --out $(BUILD)/devices
+	touch $@
+
+# Table lookup, Pelgrom fit and mirror Monte Carlo against their second sources
+check-devices: devices
+	$(PYTHON) -m buttress devices check $(DEVICE_SETTINGS) --out $(BUILD)/devices
 
 # Placement symmetry and guard ring of every array, read from its GDS
 check-arrays: arrays
@@ -29,7 +41,11 @@ check-arrays: arrays
 pictures: arrays
 	for array in $(ARRAYS); do $(PYTHON) -m buttress picture $(BUILD)/arrays/$$array.gds doc/images/$$array.png || exit 1; done
 
-test: pytest check-arrays signoff
+# Committed plots for doc/devices.rst, drawn again after the tables change
+plots: devices
+	$(PYTHON) -m buttress devices plot $(DEVICE_SETTINGS) --out $(BUILD)/devices --images doc/images
+
+test: pytest check-arrays check-devices signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

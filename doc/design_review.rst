@@ -90,7 +90,13 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - medium
      - The fit states its convention (A_VT for a pair), and a two-device mirror Monte Carlo must
        match the pair prediction of sigma(dI/I) within 10 %.
-     - Not built yet: the Pelgrom fit and the mirror Monte Carlo are pending.
+     - ``make check-devices``: the fitted A_VT against the kit's per-device values times sqrt(2)
+       within 10 % (a per-device figure is 41 % off), and a 1000-pair mirror Monte Carlo against the
+       pair prediction within 10 % (+3.5 % NMOS, +5.1 % PMOS, doc/devices.rst). Tests in
+       tests/test_devices.py: test_pair_sigma_of_vth_is_root_two_times_one_device,
+       test_kit_coefficients_are_pair_values, test_mirror_prediction_by_hand and
+       test_per_device_coefficient_fails_the_mirror_tolerance. The sizing tool that uses the
+       coefficients is not built yet.
    * - 8
      - The PLL benches at five corners with 20 Monte Carlo samples cost 7 to 9.4 lock runs, which is
        21 to 28 minutes on two cores before DRC, LVS and extraction.

@@ -47,6 +47,34 @@ def _picture(args):
     return 0
 
 
+def _devices(args):
+    import time
+
+    from .devices import check, pelgrom, settings, sweep
+
+    chosen = settings.read(args.settings)
+    if args.action == "build":
+        started = time.time()
+        tables = sweep.run(chosen, args.out)
+        print(f"gm/ID tables: {len(tables)} runs in {time.time() - started:.0f} s, in {args.out}/tables")
+        started = time.time()
+        path, result = pelgrom.run(chosen, args.out)
+        print(f"Pelgrom fit: {path} in {time.time() - started:.0f} s")
+        print(pelgrom.report(result))
+        return 0
+    if args.action == "check":
+        status = 0
+        for result in check.run(chosen, args.out):
+            print(result.text())
+            status |= not result.passed
+        return status
+    from .devices import plots
+
+    for path in plots.draw(chosen, args.out, args.images):
+        print(f"plot {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buttress")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -66,9 +94,15 @@ def main(argv=None):
     render.add_argument("png")
     render.add_argument("--width", type=int, default=1200)
     render.set_defaults(run=_picture)
+    devices = commands.add_parser("devices", help="gm/ID tables, Pelgrom fit and their second sources")
+    devices.add_argument("action", choices=("build", "check", "plot"))
+    devices.add_argument("settings")
+    devices.add_argument("--out", default="build/devices")
+    devices.add_argument("--images", default="doc/images")
+    devices.set_defaults(run=_devices)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (ValueError, RuntimeError, KitError) as error:
+    except (ValueError, RuntimeError, LookupError, KitError) as error:
         print(f"buttress: {error}", file=sys.stderr)
         return 1

@@ -9,11 +9,12 @@ every block.
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout and netlist from source into build/ |
-| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, then `signoff run` on every configuration in signoff/ |
+| `make` | builds the gm/ID tables, the Pelgrom fit and every layout and netlist from source into build/ |
+| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, then `signoff run` on every configuration in signoff/ |
 
-`make check-arrays` runs the array checks alone, and `make pictures` renders the pictures of
-doc/arrays.rst again from the built GDS.
+`make check-arrays` and `make check-devices` run those checks alone. `make pictures` renders the
+pictures of doc/arrays.rst again from the built GDS, and `make plots` draws the plots of
+doc/devices.rst again from the tables.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
@@ -26,7 +27,7 @@ The project needs these on the machine, and `.ci/run` stops when one is missing:
   extraction and the specification's benches
 - the IHP SG13G2 kit under `$PDK_ROOT` (`PDK` is set to ihp-sg13g2 by the Makefile)
 - Magic, netgen, KLayout and ngspice
-- Python 3.11 or newer with klayout and gdstk (`pip install -e ".[test]"`)
+- Python 3.11 or newer with klayout, gdstk, NumPy and Matplotlib (`pip install -e ".[test]"`)
 
 `.ci/run` installs the Python packages into `.venv`, builds, runs `make test` and prints
 signoff/pending.
@@ -35,10 +36,10 @@ signoff/pending.
 
 | folder | contents |
 |---|---|
-| src/buttress/ | the tool: kit access, array compiler and netlister |
-| sizing/ | design targets, including the provisional unit sizes of the pump arrays |
+| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), array compiler and netlister |
+| sizing/ | design targets and settings, including the device sweeps and the provisional unit sizes of the pump arrays |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes (the arrays and their checks) and the design review |
+| doc/ | design notes (device data, the arrays and their checks) and the design review |
 | tests/ | the pytest suite, with own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
 
 The files under signoff/*.limits.toml and sizing/accuracy.toml are locked copies of the
