@@ -1,5 +1,14 @@
-PYTHON ?= python3
 BUILD := build
+
+# PYTHON given on the command line or by a calling make (signoff's fault builds) is used as it is.
+# Otherwise the project's own environment is made in .venv, once for each change of pyproject.toml.
+ifneq ($(filter command line environment,$(origin PYTHON)),)
+ENVIRONMENT :=
+else
+PYTHON := $(CURDIR)/.venv/bin/python
+ENVIRONMENT := .venv/.installed
+endif
+export PYTHON
 
 # The machine's default kit is another one, so this is set here and never taken from the shell.
 export PDK := ihp-sg13g2
@@ -16,16 +25,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: arrays devices
 
+$(ENVIRONMENT): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --upgrade pip
+	.venv/bin/pip install -q -e ".[test]"
+	touch $@
+
 arrays: $(BUILD)/arrays/.done
 
-$(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES)
+$(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
 	touch $@
 
 # gm/ID tables and the Pelgrom fit, rebuilt only when their settings or code change
 devices: $(BUILD)/devices/.done
 
-$(BUILD)/devices/.done: $(DEVICE_SETTINGS) $(wildcard src/buttress/devices/*.py) src/buttress/kit.py
+$(BUILD)/devices/.done: $(DEVICE_SETTINGS) $(wildcard src/buttress/devices/*.py) src/buttress/kit.py | $(ENVIRONMENT)
 	$(PYTHON) -m buttress devices build $(DEVICE_SETTINGS) --out $(BUILD)/devices
 	touch $@
 
@@ -47,7 +62,7 @@ plots: devices
 
 test: pytest check-arrays check-devices signoff
 
-pytest:
+pytest: | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -19,18 +19,24 @@ doc/devices.rst again from the tables.
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
 
-## Tools
+## Set-up
 
-The project needs these on the machine, and `.ci/run` stops when one is missing:
+`make` sets up the Python environment itself. It creates .venv and installs the project into it with
+its Python packages (klayout, gdstk, NumPy, Matplotlib and pytest), once, and again only after
+pyproject.toml changes. `make PYTHON=/path/to/python`, or PYTHON set in the environment, uses that
+interpreter instead and skips .venv. The Makefile exports PYTHON, so the builds that `signoff` runs
+in its copies of the project use the same interpreter.
+
+The machine itself must hold these, and `.ci/run` stops when one is missing:
 
 - `signoff`, the sign-off command, which runs the kit's KLayout DRC, Magic and netgen LVS,
   extraction and the specification's benches
 - the IHP SG13G2 kit under `$PDK_ROOT` (`PDK` is set to ihp-sg13g2 by the Makefile)
 - Magic, netgen, KLayout and ngspice
-- Python 3.11 or newer with klayout, gdstk, NumPy and Matplotlib (`pip install -e ".[test]"`)
+- Python 3.11 or newer with its venv module
 
-`.ci/run` installs the Python packages into `.venv`, builds, runs `make test` and prints
-signoff/pending.
+`.ci/run` installs what the machine lacks from its package manager, then runs `make` and `make test`
+and prints signoff/pending.
 
 ## Layout of the repository
 
