@@ -17,13 +17,15 @@ export PYTHONPATH := $(CURDIR)/src
 
 ARRAY_SPEC := sizing/pump_arrays.toml
 DEVICE_SETTINGS := sizing/devices.toml
+PUMP_SIZES := sizing/chargepump.toml
+PUMP_TEMPLATE := cells/chargepump.sp.in
 ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all arrays devices check-arrays check-devices pictures plots test pytest signoff clean
+.PHONY: all arrays devices pump check-arrays check-devices pictures plots pump-plot test pytest signoff clean
 
-all: arrays devices
+all: arrays devices pump
 
 $(ENVIRONMENT): pyproject.toml
 	python3 -m venv .venv
@@ -36,6 +38,12 @@ arrays: $(BUILD)/arrays/.done
 $(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
 	touch $@
+
+# The pump's sized netlist, every size a plain number
+pump: $(BUILD)/chargepump/chargepump.spice
+
+$(BUILD)/chargepump/chargepump.spice: $(PUMP_TEMPLATE) $(PUMP_SIZES) $(wildcard src/buttress/chargepump/*.py) src/buttress/kit.py | $(ENVIRONMENT)
+	$(PYTHON) -m buttress pump --template $(PUMP_TEMPLATE) --sizes $(PUMP_SIZES) --out $@
 
 # gm/ID tables and the Pelgrom fit, rebuilt only when their settings or code change
 devices: $(BUILD)/devices/.done
@@ -59,6 +67,10 @@ pictures: arrays
 # Committed plots for doc/devices.rst, drawn again after the tables change
 plots: devices
 	$(PYTHON) -m buttress devices plot $(DEVICE_SETTINGS) --out $(BUILD)/devices --images doc/images
+
+# Committed plot for doc/chargepump.rst, the bench at every corner without mismatch
+pump-plot: arrays pump
+	$(PYTHON) -m buttress pump-plot --out $(BUILD)/chargepump/plot --image doc/images/pump_currents.png
 
 test: pytest check-arrays check-devices signoff
 

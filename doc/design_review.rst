@@ -30,8 +30,10 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        process corner. The prediction check uses the sigma of the signed mismatch at 1.65 V, and
        the phase offset is signed too.
      - The rows updn_mismatch_max, updn_mismatch_min and their Monte Carlo rows, included by
-       signoff/chargepump.toml. The pump_currents bench and the prediction check are not built
-       yet, so these rows are pending.
+       signoff/chargepump.toml, on benches/pump_currents.sp, which prints both signed figures.
+       tests/test_pump_bench.py runs the bench on a stand-in pump of known currents and checks the
+       sign in both orders. The rows are met on the schematic (doc/chargepump.rst) and stay pending
+       until the pump is laid out. The prediction check is not built yet.
    * - 2
      - A V-to-I converter of one NMOS and rppd carries no current below its threshold V0 (0.47 V at
        ff and 85 C to 0.73 V at ss and -20 C). At 2 MHz/V the loop would lock near 2.2 V at tt and
@@ -81,8 +83,9 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        2 % for the estimate. That needs about 313 um2 of source gate per matched group at
        gm/ID = 10.
      - Partly built. The provisional units in sizing/pump_arrays.toml give each group 320 um2 of
-       source gate (four units of 8 um by 10 um). The sizing tool that sets the area from fitted
-       coefficients and the mismatch rows are not built yet.
+       source gate (four units of 8 um by 10 um). On the schematic the Monte Carlo rows read 2.87 %
+       at 3 sigma (doc/chargepump.rst), over the 2 % random budget though inside the 5 % limit. The
+       sizing tool that sets the area from fitted coefficients is not built yet.
    * - 7
      - The kit's delvto_mm (7 mV um for hv NMOS, 4.5 mV um for hv PMOS) is a per-device sigma, while
        Pelgrom's A_VT for a pair is sqrt(2) larger. Sizing with the per-device value raises the

@@ -62,7 +62,7 @@ def test_source_and_cascode_share_a_private_node(arrays):
 
 def test_missing_spec_fails(tmp_path, capsys):
     assert cli.main(["arrays", str(tmp_path / "absent.toml"), "--out", str(tmp_path), "--netlist-only"]) == 1
-    assert "does not exist" in capsys.readouterr().err
+    assert "no such file" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.spice"))
 
 

@@ -24,7 +24,7 @@ def test_project_arrays_read():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(SpecError, match="does not exist"):
+    with pytest.raises(SpecError, match="no such file"):
         spec.read(tmp_path / "absent.toml")
 
 

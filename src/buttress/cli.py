@@ -75,6 +75,24 @@ def _devices(args):
     return 0
 
 
+def _pump(args):
+    from .chargepump import netlist
+
+    path = netlist.write(args.template, args.sizes, args.out)
+    print(f"chargepump: netlist {path}")
+    return 0
+
+
+def _pump_plot(args):
+    from .chargepump import plot
+
+    image, results = plot.run(args.bench, args.limits, args.out, args.image)
+    for corner, data in results:
+        print(f"{corner['name']}: mismatch {data['mismatch'].min():+.4f} to {data['mismatch'].max():+.4f} %")
+    print(f"plot {image}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buttress")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -100,6 +118,17 @@ def main(argv=None):
     devices.add_argument("--out", default="build/devices")
     devices.add_argument("--images", default="doc/images")
     devices.set_defaults(run=_devices)
+    pump = commands.add_parser("pump", help="write the charge pump's sized netlist")
+    pump.add_argument("--template", default="cells/chargepump.sp.in")
+    pump.add_argument("--sizes", default="sizing/chargepump.toml")
+    pump.add_argument("--out", default="build/chargepump/chargepump.spice")
+    pump.set_defaults(run=_pump)
+    pump_plot = commands.add_parser("pump-plot", help="plot the pump bench's currents and mismatch at every corner")
+    pump_plot.add_argument("--bench", default="benches/pump_currents.sp")
+    pump_plot.add_argument("--limits", default="signoff/chargepump.limits.toml")
+    pump_plot.add_argument("--out", default="build/chargepump/plot")
+    pump_plot.add_argument("--image", default="doc/images/pump_currents.png")
+    pump_plot.set_defaults(run=_pump_plot)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

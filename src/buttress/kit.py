@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -76,7 +77,16 @@ def pcell_library():
             raise KitError(f"{folder} does not exist")
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's loader writes and then deletes fixed file names in the temporary folder, so two
+    # processes that load it at once delete each other's files. Each load gets a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="buttress-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     _LIBRARY = db.Library.library_by_name("SG13_dev")
     if _LIBRARY is None:

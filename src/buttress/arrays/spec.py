@@ -1,7 +1,6 @@
 import dataclasses
-import tomllib
-from pathlib import Path
 
+from ..files import read_toml
 from ..kit import MODELS
 from .tiling import TilingError, check_groups, place, with_dummies
 
@@ -83,13 +82,7 @@ def array_spec(name, table):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path} does not exist")
-    try:
-        document = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path} is not valid TOML: {error}") from None
+    document = read_toml(path, SpecError)
     if not document:
         raise SpecError(f"{path} names no array")
     return [array_spec(name, table) for name, table in document.items()]

@@ -1,5 +1,6 @@
-import tomllib
 from pathlib import Path
+
+from ..files import read_toml
 
 DEVICES = ("nmos", "pmos")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -11,12 +12,7 @@ class SettingsError(ValueError):
 
 def read(path):
     path = Path(path)
-    if not path.is_file():
-        raise SettingsError(f"{path}: no such file")
-    try:
-        settings = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SettingsError(f"{path}: {error}") from None
+    settings = read_toml(path, SettingsError)
     for section, keys in {
         "sweep": ("corners", "temperatures", "width_um", "v_max", "v_step", "vsb", "nmos", "pmos"),
         "pelgrom": ("samples", "seed", "vds", "current_na", "strong_overdrive", "vgs_step", "geometries_um"),

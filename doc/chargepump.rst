@@ -1,0 +1,323 @@
+Charge pump
+===========
+
+The charge pump is a current-steering pump with cascoded UP and DN sources. Every source is always
+on and is steered either to VCTRL or to a dummy node, and a unity-gain buffer holds the dummy node
+at VCTRL, so the source nodes do not jump when the switches change over. The pump is the subcircuit
+``chargepump`` in sg13_hv_nmos, sg13_hv_pmos and rppd only. Its matched sources are the two
+compiled arrays (doc/arrays.rst), instantiated from the array netlister's subcircuits.
+
+The netlist is written by ``make`` (``buttress pump``) from the template cells/chargepump.sp.in and
+the sizes in sizing/chargepump.toml into build/chargepump/chargepump.spice, with every size a plain
+number. Each size is checked against the kit's valid W and L of the hv models, read from its corner
+library, and against Rppd.a for the resistors. The sizes are hand figures from the design point, and
+the sizing tool will replace them. The arrays' unit sizes stay in sizing/pump_arrays.toml.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - UP, UPB
+     - in
+     - UP source to VCTRL while UP is high, full 3.3 V swing, UPB its complement
+   * - DN, DNB
+     - in
+     - DN source from VCTRL while DN is high, DNB its complement
+   * - IBIAS
+     - in
+     - 2 uA bias current, sunk into the NMOS reference units
+   * - VCTRL
+     - in/out
+     - pump output, 0.8 to 2.5 V
+   * - EN
+     - in
+     - low steers both sources to the dummy node and pulls VCTRL to the start voltage
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+
+Circuit
+-------
+
+- **Sources.** IBIAS sinks into the reference group of pump_dn_array (four units of 0.5 uA), whose
+  gate line is the IBIAS node itself, a low-voltage cascode mirror. Its leg group sends 2 uA into the
+  reference group of pump_up_array, wired the same way on VDD, and the dn and up groups carry the
+  2 uA output currents. UP over DN is therefore (leg / dn) times (up / PMOS reference).
+- **Cascode bias.** MNB (gate on IBIAS, 0.25 uA) feeds the PMOS diode MBP, which gives vcp, and MPB
+  copies the current into the NMOS diode MBN, which gives vcn. The diodes are long and narrow, so the
+  source devices sit near 0.25 V of VDS at tt (from the gm/ID tables: 0.42 to 0.61 um of MBN width
+  would be exact over the corners, and 1.18 to 1.72 um of MBP).
+- **Steering.** MSU1 and MSU2 take the UP current to VCTRL or to the dummy node, MSD1 and MSD2 the DN
+  current. Their gates are driven from UP, UPB, DN and DNB through one NAND and one NOR gate on each
+  side, so that EN low turns both VCTRL switches off and both dummy switches on.
+- **Buffer.** An NMOS and a PMOS input pair (0.2 uA tails) cover the input range together, because
+  at 3.0 V neither alone reaches both 0.8 V and 2.5 V. Their drain currents fold into one cascoded
+  summing stage (0.4 uA in each branch), which drives a common-source NMOS output. A PMOS source of
+  2.2 uA on the dummy node lets the buffer source more than Icp, and the NMOS output sinks the rest.
+  Both pairs take the dummy node on the side that the output stage inverts. MCC, an NMOS gate of
+  10 um by 10 um, is the Miller capacitance.
+- **Start voltage.** Two rppd halves of 0.5 um by 60 um between VDD and VSS, switched off at both
+  ends while EN is high, hold VCTRL near mid-supply while EN is low. While EN is high they draw no
+  current.
+
+.. list-table:: Switch states
+   :header-rows: 1
+
+   * - EN
+     - UP
+     - DN
+     - UP source to
+     - DN source from
+   * - high
+     - high
+     - low
+     - VCTRL
+     - dummy node
+   * - high
+     - low
+     - high
+     - dummy node
+     - VCTRL
+   * - low
+     - any
+     - any
+     - dummy node
+     - dummy node
+
+Devices
+-------
+
+The sizes are in um. Currents are the design values at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L
+     - Function
+     - Current
+   * - pump_dn_array
+     - NMOS units
+     - 8 / 10, cascode 8 / 1
+     - ref, leg and dn groups of four units
+     - 2 uA a group
+   * - pump_up_array
+     - PMOS units
+     - 8 / 10, cascode 8 / 1
+     - ref and up groups of four units
+     - 2 uA a group
+   * - MNB
+     - NMOS
+     - 4 / 10
+     - current into the PMOS cascode-bias diode
+     - 0.25 uA
+   * - MBP, MPB
+     - PMOS
+     - 1.4 / 10
+     - cascode-bias diode (vcp) and its copy
+     - 0.25 uA each
+   * - MBN
+     - NMOS
+     - 0.5 / 10
+     - cascode-bias diode (vcn)
+     - 0.25 uA
+   * - MSU1, MSU2
+     - PMOS
+     - 1 / 0.5
+     - UP steering pair
+     - 2 uA
+   * - MSD1, MSD2
+     - NMOS
+     - 1 / 0.5
+     - DN steering pair
+     - 2 uA
+   * - switch drive
+     - NMOS, PMOS
+     - 0.5 / 0.45, 1 / 0.4
+     - inverter of EN, two NAND and two NOR gates
+     - none static
+   * - MNT, MPT
+     - NMOS, PMOS
+     - 3.2 / 10
+     - input pair tails
+     - 0.2 uA each
+   * - MN1, MN2, MP1, MP2
+     - NMOS, PMOS
+     - 4 / 4
+     - input pairs
+     - 0.1 uA each
+   * - MT1, MT2
+     - PMOS
+     - 6.4 / 10
+     - folding sources
+     - 0.4 uA each
+   * - MC1, MC2, MD1, MD2
+     - PMOS, NMOS
+     - 4.8 / 1
+     - summing-stage cascodes on vcp and vcn
+     - 0.3 uA each
+   * - MM1, MM2
+     - NMOS
+     - 6.4 / 10
+     - summing mirror
+     - 0.4 uA each
+   * - MO
+     - NMOS
+     - 4 / 1
+     - output, sinks
+     - 0.2 to 4.2 uA
+   * - MPO
+     - PMOS
+     - 8.8 / 10, m = 4
+     - output source
+     - 2.2 uA
+   * - MCC
+     - NMOS
+     - 10 / 10
+     - Miller capacitance, about 0.45 pF
+     - none
+   * - MPS, MNS
+     - PMOS, NMOS
+     - 2 / 0.4, 1 / 0.45
+     - start-voltage switches
+     - none while EN is high
+   * - RS1, RS2
+     - rppd
+     - 0.5 / 60
+     - start-voltage divider
+     - none while EN is high
+
+Testbench
+---------
+
+benches/pump_currents.sp feeds IBIAS from a 2 uA source on the same VDD, so the supply figure
+includes the bias. VCTRL is held by a voltage source through 1 Ohm and swept from 0.8 to 2.5 V in
+10 mV steps, first with UP on and DN off, then with DN on and UP off, EN high. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - mismatch_max_pct, mismatch_min_pct
+     - largest and smallest of 100 (Iup - Idn) / ((Iup + Idn) / 2) over the sweep, signed
+   * - idd_ua
+     - the larger average VDD current of the two states
+   * - iup_ua, idn_ua
+     - output currents at VCTRL = 1.65 V
+   * - buffer_offset_mv
+     - largest abs(V(dummy) - V(VCTRL)) over both sweeps
+   * - vstart_v
+     - VCTRL with EN low and the series resistor opened to 1 TOhm
+
+It also writes its curves to pump_currents.txt in its run folder, which the plot below reads.
+
+Results on the schematic
+------------------------
+
+These come from ``signoff run signoff/chargepump.toml`` (run by ``make signoff``). The locked rows run on the schematic as
+their ROW/schematic items, because the pump has no layout yet, and stay open in signoff/pending. The
+last two rows are our own, from the plan's budgets, and are printed only. The grid is 3.0, 3.3 and
+3.6 V by -20, 27 and 85 C at each of the five process corners (45 points), and the Monte Carlo is 40
+fixed-seed samples at 3.0 and 3.6 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Range over the points
+   * - updn_mismatch_max
+     - at most 5 %
+     - 0.216 %
+     - ff, 85 C, 3.6 V
+     - 0.030 to 0.216 %
+   * - updn_mismatch_min
+     - at least -5 %
+     - +0.004 %
+     - fs, -20 C, 3.0 V
+     - +0.004 to +0.152 %
+   * - updn_mismatch_max_mc
+     - mean + 3 sigma at most 5 %
+     - 2.83 %
+     - ff, 3.6 V
+     - -2.83 to 2.83 %
+   * - updn_mismatch_min_mc
+     - mean - 3 sigma at least -5 %
+     - -2.87 %
+     - ff, 3.0 V
+     - -2.87 to 2.75 %
+   * - supply_current
+     - at most 100 uA
+     - 9.73 uA
+     - ff, -20 C, 3.6 V
+     - 9.67 to 9.73 uA
+   * - buffer_offset (own, printed)
+     - at most 50 mV
+     - 0.012 mV
+     - ff, 85 C, 3.6 V
+     - 0.003 to 0.012 mV
+   * - buffer_offset_mc (own, printed)
+     - mean + 3 sigma at most 50 mV
+     - 10.4 mV
+     - tt, 3.0 V
+     - -3.1 to 10.4 mV
+   * - pump_current_budget (own, printed)
+     - at most 20 uA
+     - 9.73 uA
+     - ff, -20 C, 3.6 V
+     - 9.67 to 9.73 uA
+
+The systematic mismatch stays under 0.22 % at every corner and grid point, well inside the 1 %
+budget. It is positive everywhere, and it is largest at ff, where the DN current rises as VCTRL
+approaches 2.5 V (its cascode and switch drain move up) while the UP current stays flat. At 3.0 V and
+VCTRL = 2.5 V the UP stack keeps enough headroom at every corner, so the UP current does not fall.
+
+The Monte Carlo spread sets the margin. The signed mismatch reaches 2.87 % at 3 sigma against the
+2 % random budget, so the provisional units are about 40 % short of the plan's matching target. A hand
+estimate from the Pelgrom fit (doc/devices.rst) at tt, with gm/ID of 12.6 for the NMOS units and 8.3
+for the PMOS units at 0.5 uA and 320 um2 of gate a group, gives 0.71 % for the leg and dn groups and
+0.30 % for the two PMOS groups, or 0.77 % together (2.3 % at 3 sigma). The extremes come at ff and
+-20 C, where the gm/ID of the units is highest. The sizing tool will set the gate area from the fit.
+
+The supply current is 9.7 uA at every point, bias included, against the plan's 12 uA nominal and
+20 uA worst-case budget.
+
+The start voltage with EN low is 1.47 V at 3.0 V, 1.62 V at 3.3 V and 1.76 V at 3.6 V at ss (``signoff
+sim`` of pump_currents at ss). It follows VDD / 2 less a little, because the two switches differ.
+
+The plot shows Iup, Idn and the signed mismatch against VCTRL at the five corners without mismatch.
+It is drawn by ``make pump-plot`` (``buttress pump-plot``), which runs the testbench itself at each
+corner of the limits with the kit's libraries, and is committed as a generated file.
+
+.. image:: images/pump_currents.png
+   :alt: Iup, Idn and signed mismatch against VCTRL at the five corners
+
+Run time
+--------
+
+The figures above come from one ``make signoff`` on two cores (``taskset -c 2,3``). The whole run took
+10 min 34 s, and its spec group 626 s: 45 grid runs and 400 Monte Carlo runs of pump_currents, each
+about 2.7 s on one core. That is a little over the 10 minutes that the plan budgets for the pump's
+sign-off. Each run spends most of its time in the operating point that starts each sweep, which
+ngspice reaches only by gmin stepping, and the 171 points of a sweep take about 0.4 s.
+
+Limits
+------
+
+- The pump has no layout yet, so every locked row is measured on the schematic only and stays
+  open.
+- The buffer's offset is measured in DC. Its mean plus 3 sigma in the Monte Carlo is 10.4 mV, within
+  the plan's 50 mV. Its settling after a switch change and its stability with the dummy node's real
+  load are not simulated yet.
+- The buffer sources at most the 2.2 uA of MPO, which leaves 10 % over Icp at tt. A PMOS output
+  source that falls more than 10 % below its design value at a corner would let the dummy node drop
+  while DN is steered to it.

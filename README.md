@@ -9,12 +9,13 @@ every block.
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the Pelgrom fit and every layout and netlist from source into build/ |
+| `make` | builds the gm/ID tables, the Pelgrom fit, the charge pump's sized netlist and every layout and netlist from source into build/ |
 | `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, then `signoff run` on every configuration in signoff/ |
 
 `make check-arrays` and `make check-devices` run those checks alone. `make pictures` renders the
-pictures of doc/arrays.rst again from the built GDS, and `make plots` draws the plots of
-doc/devices.rst again from the tables.
+pictures of doc/arrays.rst again from the built GDS, `make plots` draws the plots of
+doc/devices.rst again from the tables, and `make pump-plot` runs the pump's testbench at every corner
+and draws the plot of doc/chargepump.rst.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
@@ -42,10 +43,12 @@ and prints signoff/pending.
 
 | folder | contents |
 |---|---|
-| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), array compiler and netlister |
-| sizing/ | design targets and settings, including the device sweeps and the provisional unit sizes of the pump arrays |
+| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), array compiler and netlister, the pump's netlist writer |
+| cells/ | hand-written SPICE of own cells, such as the charge pump's template |
+| benches/ | ngspice testbenches named in the sign-off configurations |
+| sizing/ | design targets and settings: the device sweeps, the provisional unit sizes of the pump arrays and the pump's own sizes |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes (device data, the arrays and their checks) and the design review |
+| doc/ | design notes (device data, the arrays and their checks, the charge pump) and the design review |
 | tests/ | the pytest suite, with own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
 
 The files under signoff/*.limits.toml and sizing/accuracy.toml are locked copies of the
