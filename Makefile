@@ -19,13 +19,14 @@ ARRAY_SPEC := sizing/pump_arrays.toml
 DEVICE_SETTINGS := sizing/devices.toml
 PUMP_SIZES := sizing/chargepump.toml
 PUMP_TEMPLATE := cells/chargepump.sp.in
+PUMP_TARGETS := sizing/pump_targets.toml
 ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all arrays devices pump check-arrays check-devices pictures plots pump-plot test pytest signoff clean
+.PHONY: all arrays devices size pump check-arrays check-devices check-prediction pictures plots pump-plot test pytest signoff clean
 
-all: arrays devices pump
+all: arrays devices size pump
 
 $(ENVIRONMENT): pyproject.toml
 	python3 -m venv .venv
@@ -52,6 +53,18 @@ $(BUILD)/devices/.done: $(DEVICE_SETTINGS) $(wildcard src/buttress/devices/*.py)
 	$(PYTHON) -m buttress devices build $(DEVICE_SETTINGS) --out $(BUILD)/devices
 	touch $@
 
+# The pump's sizing from the device data. The arrays and the pump are built from the committed copies
+# in sizing/, which signoff holds equal to these.
+size: $(BUILD)/sizing/.done
+
+$(BUILD)/sizing/.done: $(BUILD)/devices/.done $(PUMP_TARGETS) $(wildcard src/buttress/sizing/*.py) $(wildcard src/buttress/arrays/*.py)
+	$(PYTHON) -m buttress size --targets $(PUMP_TARGETS) --devices $(BUILD)/devices --out $(BUILD)/sizing
+	touch $@
+
+# The sizing's predictions against a 40-sample Monte Carlo of the sized pump
+check-prediction: size arrays pump
+	$(PYTHON) -m buttress check-prediction --predictions $(BUILD)/sizing/predictions.toml --out $(BUILD)/sizing/monte_carlo
+
 # Table lookup, Pelgrom fit and mirror Monte Carlo against their second sources
 check-devices: devices
 	$(PYTHON) -m buttress devices check $(DEVICE_SETTINGS) --out $(BUILD)/devices
@@ -72,7 +85,7 @@ plots: devices
 pump-plot: arrays pump
 	$(PYTHON) -m buttress pump-plot --out $(BUILD)/chargepump/plot --image doc/images/pump_currents.png
 
-test: pytest check-arrays check-devices signoff
+test: pytest check-arrays check-devices check-prediction signoff
 
 pytest: | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q

@@ -8,10 +8,13 @@ holds the same unit, a source device in series with a cascode, drawn from the ki
 PCell (sg13_hv_pmos or sg13_hv_nmos). A group is a set of units whose cascode drains are joined, and
 its port carries the sum of their currents.
 
-The provisional units are the same in both arrays: the source device is 8 um wide and 10 um long, the
-cascode 8 um wide and 1 um long, and every group has four units. The compiler writes a GDS and a SPICE
-subcircuit for each array. The netlist is written from the placement and never from the GDS, so LVS
-compares two independent views of the same pattern.
+The units are sized by ``buttress size``, which writes sizing/pump_arrays.toml from
+sizing/pump_targets.toml and the device data. In pump_up_array the source device is 6.45 um wide and
+9.8 um long, the cascode 6.45 um wide and 1 um long, and each group has six units. In pump_dn_array the
+source device is 8.25 um wide and 9.6 um long, the cascode 8.25 um wide and 1 um long, and each group
+has twelve units. The compiler writes a GDS and a SPICE subcircuit for each array. The netlist is
+written from the placement and never from the GDS, so LVS compares two independent views of the same
+pattern.
 
 The figures below come from ``python -m buttress arrays sizing/pump_arrays.toml --out build/arrays``.
 Sites count the dummy ring, and the size is the bounding box of the top cell, port straps included.
@@ -28,15 +31,15 @@ Sites count the dummy ring, and the size is the bounding box of the top cell, po
    * - pump_up_array
      - PMOS
      - ref, up
-     - 4 x 6
-     - 92.98 x 51.44 um
-     - 4783 um2
+     - 5 x 6
+     - 91.78 x 55.99 um
+     - 5139 um2
    * - pump_dn_array
      - NMOS
      - ref, leg, dn
-     - 5 x 6
-     - 94.18 x 63.74 um
-     - 6003 um2
+     - 8 x 8
+     - 118.50 x 102.88 um
+     - 12191 um2
 
 Common-centroid tiling
 ----------------------
@@ -59,9 +62,10 @@ repeatable. Above 50,000 assignments we switch to a point-symmetric local search
 with its mirror through the centre and both get the same group, which puts every centroid on the
 centre by construction. A group with an odd unit count takes the centre site, which needs an odd grid
 and exactly one odd group. The search starts from an interleaved order and swaps pairs while the cost
-falls, so it finds a good pattern rather than the best one. Both pump arrays are well below the limit
-(70 assignments for pump_up_array and 34,650 for pump_dn_array, the multinomial counts of their
-groups) and are searched exhaustively.
+falls, so it finds a good pattern rather than the best one. The multinomial counts of the groups decide
+the search. pump_up_array has 924 assignments (12!/(6! 6!)) and is searched exhaustively. pump_dn_array
+has 3,384,731,762,521,200 (36!/(12!)^3), far above the limit, and is placed by the point-symmetric
+local search.
 
 The patterns below are printed from ``spec.read('sizing/pump_arrays.toml')`` and each array's
 ``placement()``, dummy ring included. Row 0 is the bottom row, and the tables show the top row first.
@@ -77,12 +81,19 @@ The patterns below are printed from ``spec.read('sizing/pump_arrays.toml')`` and
      - 3
      - 4
      - 5
+   * - 4
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
    * - 3
      - dummy
-     - dummy
-     - dummy
-     - dummy
-     - dummy
+     - ref
+     - up
+     - up
+     - ref
      - dummy
    * - 2
      - dummy
@@ -117,33 +128,70 @@ The patterns below are printed from ``spec.read('sizing/pump_arrays.toml')`` and
      - 3
      - 4
      - 5
+     - 6
+     - 7
+   * - 7
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+     - dummy
+   * - 6
+     - dummy
+     - leg
+     - ref
+     - ref
+     - dn
+     - dn
+     - leg
+     - dummy
+   * - 5
+     - dummy
+     - dn
+     - dn
+     - leg
+     - leg
+     - ref
+     - ref
+     - dummy
    * - 4
      - dummy
-     - dummy
-     - dummy
-     - dummy
-     - dummy
+     - ref
+     - leg
+     - dn
+     - ref
+     - leg
+     - dn
      - dummy
    * - 3
      - dummy
+     - dn
      - leg
      - ref
-     - ref
      - dn
+     - leg
+     - ref
      - dummy
    * - 2
      - dummy
-     - dn
-     - dn
+     - ref
+     - ref
      - leg
      - leg
+     - dn
+     - dn
      - dummy
    * - 1
      - dummy
-     - ref
      - leg
      - dn
+     - dn
      - ref
+     - ref
+     - leg
      - dummy
    * - 0
      - dummy
@@ -152,11 +200,13 @@ The patterns below are printed from ``spec.read('sizing/pump_arrays.toml')`` and
      - dummy
      - dummy
      - dummy
+     - dummy
+     - dummy
 
-In pump_up_array both groups match the moments of the grid exactly, and no row or column belongs to
-one group. For the 3 x 4 core of pump_dn_array the exhaustive search finds no centred pattern that
-matches all three groups. The chosen one places ref on the outer rows of the core only, while leg and
-dn share the middle row and lean in opposite diagonal directions.
+In pump_dn_array all three groups match the moments of the grid exactly, and no row or column belongs
+to one group. For the 3 x 4 core of pump_up_array the only centred patterns that match the moments of
+the grid give a whole column to each group. The chosen one shares every row and column and gives up the
+column moments instead, with ref mostly in the outer columns and up in the inner ones.
 
 Dummy ring
 ----------
@@ -166,8 +216,8 @@ sides. A dummy is the same unit cell as an active site. Its source, middle node 
 supply track of its row, and its two gates stay on the row's VG and VC lines, the same lines as its
 active neighbours. Every dummy is therefore a real device to extraction, and LVS merges the parallel
 dummies into one source device and one cascode device on the supply. A missing dummy changes the
-merged dummy width and shows up as a mismatch. The netlists hold 16 dummy units in pump_up_array and
-18 in pump_dn_array.
+merged dummy width and shows up as a mismatch. The netlists hold 18 dummy units in pump_up_array and
+28 in pump_dn_array.
 
 Tap ladder and guard ring
 -------------------------
@@ -181,11 +231,9 @@ ladder of tap strips rather than a plain ring:
 * a Metal1 bar over each side strip along the full height, which joins all strips
 
 The outer strips (bottom, top and the two sides) form the guard ring. The strips lie 1.0 um below and
-2.3 um above the Activ of each row (TAP_TO_ROW and ROW_TO_TAP in layout.py). With W = 8 um
-no point of an Activ is more than 5.7 um from a strip, a hand calculation from these spacings. In
-pump_up_array the strips are ntap on VDD inside the N-well that covers the whole array. In
-pump_dn_array they are ptap on VSS in the substrate. The supply track of every row is tied to the left
-side bar with a Via1.
+at least 2.3 um above the Activ of each row (TAP_TO_ROW and ROW_TO_TAP in layout.py). In pump_up_array
+the strips are ntap on VDD inside the N-well that covers the whole array. In pump_dn_array they are
+ptap on VSS in the substrate. The supply track of every row is tied to the left side bar with a Via1.
 
 Routing and ports
 -----------------
@@ -231,13 +279,13 @@ in both.
 .. figure:: images/pump_up_array.png
    :width: 100%
 
-   pump_up_array: four rows of six units in the N-well, with the ntap ladder and the VDD, VG, VC,
+   pump_up_array: five rows of six units in the N-well, with the ntap ladder and the VDD, VG, VC,
    REF and UP straps.
 
 .. figure:: images/pump_dn_array.png
    :width: 100%
 
-   pump_dn_array: five rows of six units, with the ptap ladder and the VSS, VG, VC, REF, LEG and DN
+   pump_dn_array: eight rows of eight units, with the ptap ladder and the VSS, VG, VC, REF, LEG and DN
    straps.
 
 Checks on the drawn arrays
@@ -327,30 +375,29 @@ Both checks pass on both arrays.
      - Moment error (least-cost)
      - Guard ring
    * - pump_up_array
-     - 24 on VG, 24 on VC
-     - 4 x 6, as declared
-     - 0.00 nm for ref and up
-     - 0 (0)
-     - one ring on VDD, 4 holes, 48 of 48 units inside
-   * - pump_dn_array
      - 30 on VG, 30 on VC
      - 5 x 6, as declared
+     - 0.00 nm for ref and up
+     - 4 (4)
+     - one ring on VDD, 5 holes, 60 of 60 units inside
+   * - pump_dn_array
+     - 64 on VG, 64 on VC
+     - 8 x 8, as declared
      - 0.00 nm for ref, leg and dn
-     - 4.667 (4.667)
-     - one ring on VSS, 5 holes, 60 of 60 units inside
+     - 0 (0)
+     - one ring on VSS, 8 holes, 128 of 128 units inside
 
-The moment error of pump_dn_array is not zero because ref holds the outer rows of the core (rr 1.0)
-while leg and dn hold 0.5. The check holds it to the tiling's own least-cost placement, so it cannot
-tell whether another shape would do better.
+The moment error of pump_up_array is not zero because ref holds four of its six units in the outer
+columns of the core (cc 1.5833) and up four in the inner ones (cc 0.9167). The check holds it to the
+tiling's own least-cost placement, so it cannot tell whether another shape would do better.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
 Three faults of the specification are patches in tests/faults/, planted by ``signoff run`` in a copy of
 the project, which rebuilds the arrays with ``make -B arrays``. The catches come from ``signoff run
-signoff/chargepump.toml``. The drc and lvs results of the patched arrays come from a copy of the
-project with each patch applied, rebuilt and run through ``signoff run signoff/chargepump.toml --only
-drc,lvs``.
+signoff/chargepump.toml``, and the figures in parentheses from the logs of that run in
+build/signoff/chargepump/faults/.
 
 .. list-table::
    :header-rows: 1
@@ -360,15 +407,16 @@ drc,lvs``.
      - Caught by
    * - dropped_dummy
      - the netlister leaves out one source dummy of pump_up_array
-     - lvs of pump_up_array (the merged dummy is W = 120 um in the schematic and 128 um in the layout)
+     - lvs of pump_up_array (the merged dummy is W = 109.65 um in the schematic and 116.1 um in the
+       layout)
    * - permuted_tiling
      - the tiling rotates the bottom row of every core by one site
-     - the symmetry check (the centroids of ref and up move 6,880 nm, half a column pitch); lvs passes,
-       because netlist and layout agree
+     - the symmetry check (the centroids of ref and up move 4,520 nm); netlist and layout both follow
+       the rotated pattern
    * - guard_ring_removed
      - pump_up_array is drawn without the outer strips of its ladder
-     - the guard-ring check (none of the 48 units lies in a ring); drc and lvs pass, because the inner
-       strips still tie the N-well
+     - the guard-ring check (none of the 60 units lies in a ring); the inner strips still tie the
+       N-well
 
 Limits of the checks
 ~~~~~~~~~~~~~~~~~~~~

@@ -10,8 +10,8 @@ compiled arrays (doc/arrays.rst), instantiated from the array netlister's subcir
 The netlist is written by ``make`` (``buttress pump``) from the template cells/chargepump.sp.in and
 the sizes in sizing/chargepump.toml into build/chargepump/chargepump.spice, with every size a plain
 number. Each size is checked against the kit's valid W and L of the hv models, read from its corner
-library, and against Rppd.a for the resistors. The sizes are hand figures from the design point, and
-the sizing tool will replace them. The arrays' unit sizes stay in sizing/pump_arrays.toml.
+library, and against Rppd.a for the resistors. Both sizing/chargepump.toml and the arrays'
+sizing/pump_arrays.toml are written by the sizing step from our device data (doc/sizing.rst).
 
 Ports
 -----
@@ -44,14 +44,13 @@ Ports
 Circuit
 -------
 
-- **Sources.** IBIAS sinks into the reference group of pump_dn_array (four units of 0.5 uA), whose
+- **Sources.** IBIAS sinks into the reference group of pump_dn_array (12 units of 0.167 uA), whose
   gate line is the IBIAS node itself, a low-voltage cascode mirror. Its leg group sends 2 uA into the
   reference group of pump_up_array, wired the same way on VDD, and the dn and up groups carry the
   2 uA output currents. UP over DN is therefore (leg / dn) times (up / PMOS reference).
 - **Cascode bias.** MNB (gate on IBIAS, 0.25 uA) feeds the PMOS diode MBP, which gives vcp, and MPB
-  copies the current into the NMOS diode MBN, which gives vcn. The diodes are long and narrow, so the
-  source devices sit near 0.25 V of VDS at tt (from the gm/ID tables: 0.42 to 0.61 um of MBN width
-  would be exact over the corners, and 1.18 to 1.72 um of MBP).
+  copies the current into the NMOS diode MBN, which gives vcn. The diodes are long and narrow, and
+  their widths put the PMOS sources at 0.2 V and the NMOS sources at 0.4 V of VDS at tt.
 - **Steering.** MSU1 and MSU2 take the UP current to VCTRL or to the dummy node, MSD1 and MSD2 the DN
   current. Their gates are driven from UP, UPB, DN and DNB through one NAND and one NOR gate on each
   side, so that EN low turns both VCTRL switches off and both dummy switches on.
@@ -92,7 +91,8 @@ Circuit
 Devices
 -------
 
-The sizes are in um. Currents are the design values at tt.
+The sizes are in um, from sizing/chargepump.toml and sizing/pump_arrays.toml. Currents are the design
+values at tt.
 
 .. list-table::
    :header-rows: 1
@@ -104,37 +104,37 @@ The sizes are in um. Currents are the design values at tt.
      - Current
    * - pump_dn_array
      - NMOS units
-     - 8 / 10, cascode 8 / 1
-     - ref, leg and dn groups of four units
+     - 8.25 / 9.6, cascode 8.25 / 1
+     - ref, leg and dn groups of 12 units
      - 2 uA a group
    * - pump_up_array
      - PMOS units
-     - 8 / 10, cascode 8 / 1
-     - ref and up groups of four units
+     - 6.45 / 9.8, cascode 6.45 / 1
+     - ref and up groups of 6 units
      - 2 uA a group
    * - MNB
      - NMOS
-     - 4 / 10
+     - 6.2 / 9.6, m = 2
      - current into the PMOS cascode-bias diode
      - 0.25 uA
    * - MBP, MPB
      - PMOS
-     - 1.4 / 10
+     - 2.3 / 10
      - cascode-bias diode (vcp) and its copy
      - 0.25 uA each
    * - MBN
      - NMOS
-     - 0.5 / 10
+     - 0.3 / 10
      - cascode-bias diode (vcn)
      - 0.25 uA
    * - MSU1, MSU2
      - PMOS
-     - 1 / 0.5
+     - 1 / 0.4
      - UP steering pair
      - 2 uA
    * - MSD1, MSD2
      - NMOS
-     - 1 / 0.5
+     - 1 / 0.45
      - DN steering pair
      - 2 uA
    * - switch drive
@@ -142,11 +142,16 @@ The sizes are in um. Currents are the design values at tt.
      - 0.5 / 0.45, 1 / 0.4
      - inverter of EN, two NAND and two NOR gates
      - none static
-   * - MNT, MPT
-     - NMOS, PMOS
-     - 3.2 / 10
-     - input pair tails
-     - 0.2 uA each
+   * - MNT
+     - NMOS
+     - 9.9 / 9.6
+     - NMOS pair tail
+     - 0.2 uA
+   * - MPT
+     - PMOS
+     - 3.85 / 9.8
+     - PMOS pair tail
+     - 0.2 uA
    * - MN1, MN2, MP1, MP2
      - NMOS, PMOS
      - 4 / 4
@@ -154,17 +159,22 @@ The sizes are in um. Currents are the design values at tt.
      - 0.1 uA each
    * - MT1, MT2
      - PMOS
-     - 6.4 / 10
+     - 7.75 / 9.8
      - folding sources
      - 0.4 uA each
-   * - MC1, MC2, MD1, MD2
-     - PMOS, NMOS
-     - 4.8 / 1
-     - summing-stage cascodes on vcp and vcn
+   * - MC1, MC2
+     - PMOS
+     - 5.8 / 1
+     - summing-stage cascodes on vcp
+     - 0.3 uA each
+   * - MD1, MD2
+     - NMOS
+     - 7.4 / 1, m = 2
+     - summing-stage cascodes on vcn
      - 0.3 uA each
    * - MM1, MM2
      - NMOS
-     - 6.4 / 10
+     - 9.9 / 9.6, m = 2
      - summing mirror
      - 0.4 uA each
    * - MO
@@ -174,7 +184,7 @@ The sizes are in um. Currents are the design values at tt.
      - 0.2 to 4.2 uA
    * - MPO
      - PMOS
-     - 8.8 / 10, m = 4
+     - 8.5 / 9.8, m = 5
      - output source
      - 2.2 uA
    * - MCC
@@ -237,62 +247,62 @@ fixed-seed samples at 3.0 and 3.6 V at each corner.
      - Range over the points
    * - updn_mismatch_max
      - at most 5 %
-     - 0.216 %
+     - 0.153 %
      - ff, 85 C, 3.6 V
-     - 0.030 to 0.216 %
+     - 0.023 to 0.153 %
    * - updn_mismatch_min
      - at least -5 %
-     - +0.004 %
-     - fs, -20 C, 3.0 V
-     - +0.004 to +0.152 %
+     - -0.001 %
+     - fs, 85 C, 3.0 V
+     - -0.001 to +0.110 %
    * - updn_mismatch_max_mc
      - mean + 3 sigma at most 5 %
-     - 2.83 %
+     - 2.79 %
      - ff, 3.6 V
-     - -2.83 to 2.83 %
+     - -2.38 to 2.79 %
    * - updn_mismatch_min_mc
      - mean - 3 sigma at least -5 %
-     - -2.87 %
+     - -2.42 %
      - ff, 3.0 V
-     - -2.87 to 2.75 %
+     - -2.42 to 2.73 %
    * - supply_current
      - at most 100 uA
      - 9.73 uA
-     - ff, -20 C, 3.6 V
+     - ff, 85 C, 3.6 V
      - 9.67 to 9.73 uA
    * - buffer_offset (own, printed)
      - at most 50 mV
-     - 0.012 mV
+     - 0.023 mV
      - ff, 85 C, 3.6 V
-     - 0.003 to 0.012 mV
+     - 0.004 to 0.023 mV
    * - buffer_offset_mc (own, printed)
      - mean + 3 sigma at most 50 mV
-     - 10.4 mV
-     - tt, 3.0 V
-     - -3.1 to 10.4 mV
+     - 9.5 mV
+     - sf, 3.0 V
+     - -4.1 to 9.5 mV
    * - pump_current_budget (own, printed)
      - at most 20 uA
      - 9.73 uA
-     - ff, -20 C, 3.6 V
+     - ff, 85 C, 3.6 V
      - 9.67 to 9.73 uA
 
-The systematic mismatch stays under 0.22 % at every corner and grid point, well inside the 1 %
-budget. It is positive everywhere, and it is largest at ff, where the DN current rises as VCTRL
-approaches 2.5 V (its cascode and switch drain move up) while the UP current stays flat. At 3.0 V and
-VCTRL = 2.5 V the UP stack keeps enough headroom at every corner, so the UP current does not fall.
+The systematic mismatch stays within 0.16 % at every corner and grid point, well inside the 1 %
+budget. It is largest at ff, where the DN current rises as VCTRL approaches 2.5 V (its cascode and
+switch drain move up) while the UP current stays flat. At 3.0 V and VCTRL = 2.5 V the UP stack keeps
+enough headroom at every corner, so the UP current does not fall.
 
-The Monte Carlo spread sets the margin. The signed mismatch reaches 2.87 % at 3 sigma against the
-2 % random budget, so the provisional units are about 40 % short of the plan's matching target. A hand
-estimate from the Pelgrom fit (doc/devices.rst) at tt, with gm/ID of 12.6 for the NMOS units and 8.3
-for the PMOS units at 0.5 uA and 320 um2 of gate a group, gives 0.71 % for the leg and dn groups and
-0.30 % for the two PMOS groups, or 0.77 % together (2.3 % at 3 sigma). The extremes come at ff and
--20 C, where the gm/ID of the units is highest. The sizing tool will set the gate area from the fit.
+The Monte Carlo spread sets the margin. The signed mismatch reaches 2.79 % at 3 sigma at ff and
+3.6 V, against 2 % from the sizing at tt (doc/sizing.rst). The units work in weak inversion (gm/ID
+17.9 for the NMOS units at tt), where gm/ID, and with it the Vth term of the mismatch, grows as the
+temperature falls, so the Monte Carlo at ff and -20 C reads about 40 % above the tt prediction. The
+margin to the 5 % limit is 2.2 % at the worst corner.
 
 The supply current is 9.7 uA at every point, bias included, against the plan's 12 uA nominal and
 20 uA worst-case budget.
 
-The start voltage with EN low is 1.47 V at 3.0 V, 1.62 V at 3.3 V and 1.76 V at 3.6 V at ss (``signoff
-sim`` of pump_currents at ss). It follows VDD / 2 less a little, because the two switches differ.
+The start voltage with EN low (vstart_v, printed by every grid run of the same sign-off) lies between
+1.47 V (ss, -20 C, 3.0 V) and 1.79 V (ff, 85 C, 3.6 V) over the grid. It follows VDD / 2 less a little,
+because the two switches differ.
 
 The plot shows Iup, Idn and the signed mismatch against VCTRL at the five corners without mismatch.
 It is drawn by ``make pump-plot`` (``buttress pump-plot``), which runs the testbench itself at each
@@ -304,11 +314,12 @@ corner of the limits with the kit's libraries, and is committed as a generated f
 Run time
 --------
 
-The figures above come from one ``make signoff`` on two cores (``taskset -c 2,3``). The whole run took
-10 min 34 s, and its spec group 626 s: 45 grid runs and 400 Monte Carlo runs of pump_currents, each
-about 2.7 s on one core. That is a little over the 10 minutes that the plan budgets for the pump's
-sign-off. Each run spends most of its time in the operating point that starts each sweep, which
-ngspice reaches only by gmin stepping, and the 171 points of a sweep take about 0.4 s.
+The figures above come from one ``make signoff`` on six cores (``taskset -c 2-7``), which took
+7 min 25 s, with 438 s in the spec group: 45 grid runs and 400 Monte Carlo runs of pump_currents. The
+runs took 40 min of processor time in all, about 5 s each on one core, because the sized arrays hold
+188 devices. On the two cores of CI the pump's sign-off therefore takes about 20 minutes, twice the
+10 minutes that the plan budgets for it. Each run spends much of its time in the operating point
+that starts each sweep, which ngspice reaches only by gmin stepping.
 
 Limits
 ------

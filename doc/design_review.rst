@@ -33,7 +33,8 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        signoff/chargepump.toml, on benches/pump_currents.sp, which prints both signed figures.
        tests/test_pump_bench.py runs the bench on a stand-in pump of known currents and checks the
        sign in both orders. The rows are met on the schematic (doc/chargepump.rst) and stay pending
-       until the pump is laid out. The prediction check is not built yet.
+       until the pump is laid out. The prediction check compares the sigma of the signed mismatch at
+       1.65 V (doc/sizing.rst).
    * - 2
      - A V-to-I converter of one NMOS and rppd carries no current below its threshold V0 (0.47 V at
        ff and 85 C to 0.73 V at ss and -20 C). At 2 MHz/V the loop would lock near 2.2 V at tt and
@@ -82,10 +83,12 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The pump is sized for at most 2 % random at 3 sigma and at most 1 % systematic, which leaves
        2 % for the estimate. That needs about 313 um2 of source gate per matched group at
        gm/ID = 10.
-     - Partly built. The provisional units in sizing/pump_arrays.toml give each group 320 um2 of
-       source gate (four units of 8 um by 10 um). On the schematic the Monte Carlo rows read 2.87 %
-       at 3 sigma (doc/chargepump.rst), over the 2 % random budget though inside the 5 % limit. The
-       sizing tool that sets the area from fitted coefficients is not built yet.
+     - ``buttress size`` sizes each group from the fitted coefficients for 2 % random at 3 sigma and
+       checks the systematic part against 1 % (doc/sizing.rst): 950 um2 a group in the NMOS array at
+       gm/ID 17.9 and 379 um2 in the PMOS array at gm/ID 9.0, where the plan's figure of 313 um2 at
+       gm/ID 10 holds for neither. ``make check-prediction`` compares the predicted sigma (0.66 %)
+       with a 40-sample Monte Carlo (0.61 %). The Monte Carlo rows over the corners are in
+       doc/chargepump.rst.
    * - 7
      - The kit's delvto_mm (7 mV um for hv NMOS, 4.5 mV um for hv PMOS) is a per-device sigma, while
        Pelgrom's A_VT for a pair is sqrt(2) larger. Sizing with the per-device value raises the
@@ -98,8 +101,8 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        pair prediction within 10 % (+3.5 % NMOS, +5.1 % PMOS, doc/devices.rst). Tests in
        tests/test_devices.py: test_pair_sigma_of_vth_is_root_two_times_one_device,
        test_kit_coefficients_are_pair_values, test_mirror_prediction_by_hand and
-       test_per_device_coefficient_fails_the_mirror_tolerance. The sizing tool that uses the
-       coefficients is not built yet.
+       test_per_device_coefficient_fails_the_mirror_tolerance. The sizing (doc/sizing.rst) uses the
+       pair coefficients, and tests/test_sizing.py checks its pair sigma by hand within 5 %.
    * - 8
      - The PLL benches at five corners with 20 Monte Carlo samples cost 7 to 9.4 lock runs, which is
        21 to 28 minutes on two cores before DRC, LVS and extraction.

@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from buttress.arrays import layout, netlist, spec
-from buttress.kit import METAL3, METAL3_TEXT, KitError
+from buttress.kit import CONT, METAL3, METAL3_TEXT, KitError
 
 from conftest import CASES
 
@@ -64,3 +64,19 @@ def test_placement_with_a_stranger_fails(kit_env, tmp_path):
     (array,) = spec.read(CASES / "small_pmos_array.toml")
     with pytest.raises(layout.LayoutError, match=r"\['c'\], which are not groups"):
         layout.build(array, tmp_path, grid=[["a", "b"], ["b", "c"]])
+
+
+@pytest.mark.parametrize("width", [8.0, 8.25])
+def test_ring_contacts_keep_their_spacing(kit_env, tmp_path, width):
+    # At 8.25 um of unit W the kit's tap PCell once put a side segment's end contacts 165 nm from the
+    # contacts of the strip it abuts, under Cnt.b (180 nm); 8.0 um was clear
+    import klayout.db as db
+
+    table = {"device": "nmos", "supply": "VSS", "source": {"w": width, "l": 9.6}, "cascode": {"w": width, "l": 1.0},
+             "groups": {"a": 2, "b": 2}}
+    figures = layout.build(spec.array_spec("ring_case", table), tmp_path)
+    gds = db.Layout()
+    gds.read(str(figures["gds"]))
+    contacts = db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*CONT))).merged()
+    assert contacts.count() > 0
+    assert contacts.space_check(layout.CONT_SPACE).count() == 0

@@ -30,26 +30,27 @@ def test_up_array_devices(arrays):
     text = netlist.subcircuit(arrays["pump_up_array"])
     assert ".subckt pump_up_array VDD VG VC REF UP" in text
     devices = parse(text)
-    # 2 x 4 active units inside a ring of dummies: 4 x 6 sites, two devices each
-    assert len(devices) == 48
+    # 2 x 6 active units inside a ring of dummies: 5 x 6 sites, two devices each
+    assert len(devices) == 60
     dummies = {name: d for name, d in devices.items() if name.startswith("XD")}
-    assert len(dummies) == 32
+    assert len(dummies) == 36
     for name, (nets, model, w, l) in dummies.items():
         drain, gate, source, bulk = nets
         assert drain == source == bulk == "VDD"
         assert gate == ("VG" if name.startswith("XDS") else "VC")
         assert model == "sg13_hv_pmos"
     drains = [nets[0] for name, (nets, *_) in devices.items() if name.startswith("XC")]
-    assert sorted(drains) == ["REF"] * 4 + ["UP"] * 4
+    assert sorted(drains) == ["REF"] * 6 + ["UP"] * 6
 
 
 def test_dn_array_devices(arrays):
     devices = parse(netlist.subcircuit(arrays["pump_dn_array"]))
-    assert len(devices) == 2 * 5 * 6
-    assert sum(name.startswith("XD") for name in devices) == 2 * (5 * 6 - 12)
+    # 3 x 12 active units inside a ring of dummies: 8 x 8 sites, two devices each
+    assert len(devices) == 2 * 8 * 8
+    assert sum(name.startswith("XD") for name in devices) == 2 * (8 * 8 - 36)
     sources = [d for name, d in devices.items() if name.startswith("XS")]
     assert all(nets[2] == nets[3] == "VSS" and nets[1] == "VG" and model == "sg13_hv_nmos" for nets, model, *_ in sources)
-    assert all(w == "8u" and l == "10u" for _, _, w, l in sources)
+    assert all(w == "8.25u" and l == "9.6u" for _, _, w, l in sources)
 
 
 def test_source_and_cascode_share_a_private_node(arrays):

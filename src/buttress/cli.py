@@ -93,6 +93,29 @@ def _pump_plot(args):
     return 0
 
 
+def _size(args):
+    from .sizing import pump
+
+    result = pump.size(pump.read_targets(args.targets), f"{args.devices}/tables", f"{args.devices}/pelgrom.json")
+    print(result["log"].text())
+    for name, path in pump.write(result, args.out).items():
+        print(f"{name}: {path}")
+    return 0
+
+
+def _prediction(args):
+    from .files import read_toml
+    from .sizing import accuracy
+
+    settings = accuracy.read_settings(args.accuracy)
+    seed = read_toml(args.targets, accuracy.AccuracyError).get("prediction_seed")
+    if not isinstance(seed, int):
+        raise accuracy.AccuracyError(f"{args.targets}: no whole prediction_seed")
+    passed, text, _ = accuracy.run(settings, args.predictions, args.bench, args.out, seed)
+    print(text)
+    return 0 if passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buttress")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -129,6 +152,18 @@ def main(argv=None):
     pump_plot.add_argument("--out", default="build/chargepump/plot")
     pump_plot.add_argument("--image", default="doc/images/pump_currents.png")
     pump_plot.set_defaults(run=_pump_plot)
+    sizing = commands.add_parser("size", help="size the pump from the device data and write its sizing views")
+    sizing.add_argument("--targets", default="sizing/pump_targets.toml")
+    sizing.add_argument("--devices", default="build/devices")
+    sizing.add_argument("--out", default="build/sizing")
+    sizing.set_defaults(run=_size)
+    prediction = commands.add_parser("check-prediction", help="the sizing's predictions against a Monte Carlo")
+    prediction.add_argument("--accuracy", default="sizing/accuracy.toml")
+    prediction.add_argument("--predictions", default="build/sizing/predictions.toml")
+    prediction.add_argument("--targets", default="sizing/pump_targets.toml")
+    prediction.add_argument("--bench", default="benches/pump_prediction.sp")
+    prediction.add_argument("--out", default="build/sizing/monte_carlo")
+    prediction.set_defaults(run=_prediction)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

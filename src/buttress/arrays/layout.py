@@ -17,7 +17,8 @@ SOURCE_TO_CASCODE = 600  # Activ gap inside a unit
 UNIT_GAP = 800  # Activ gap between units
 TAP = 1000  # width of every tap strip
 RING_TO_UNIT = 1000
-ROW_TO_TAP = 2300  # from a row's Activ top to the tap strip above it
+ROW_TO_TAP = 2300  # from a row's Activ top to the tap strip above it, at least
+CONT_SPACE = 180  # Cnt.b
 TAP_TO_ROW = 1000
 GATE_LINE = 1000  # gate and cascode-gate lines, above the row's Activ top
 CASCODE_LINE = 1700
@@ -101,6 +102,18 @@ class _Kit:
                 static.shapes(index).erase(shape)
         self.names.append(static.name)
         return static
+
+    def contact_margins(self, pcell, w, l):
+        """Distances from a tap strip's Activ edges to its nearest contacts, along w and along l."""
+        variant = self.source.create_cell(pcell, "SG13_dev", {"w": _um(w), "l": _um(l)})
+        if variant is None:
+            raise LayoutError(f"the kit has no PCell {pcell}")
+        layer = self.source.layer(*ACTIV)
+        activ = self.db.Region(variant.begin_shapes_rec(layer)).bbox()
+        contacts = self.db.Region(variant.begin_shapes_rec(self.source.layer(*CONT))).bbox()
+        if activ.empty() or contacts.empty():
+            raise LayoutError(f"{pcell} w={w} l={l} nm came out without Activ or contacts")
+        return contacts.left - activ.left, contacts.bottom - activ.bottom
 
     def region(self, cell, layer):
         return self.db.Region(cell.begin_shapes_rec(self.out.layer(*layer))).merged()
@@ -191,14 +204,22 @@ def build(spec, folder, grid=None):
     unit_width = _cascode_x(source, cascode) + cascode.activ[2]
     pitch_x = unit_width + UNIT_GAP
     row_height = max(source.activ[3], cascode.activ[3])
-    pitch_y = row_height + ROW_TO_TAP + TAP + TAP_TO_ROW
+    # The kit's tap PCell centres its contacts along w, so a side segment's end contacts may fall closer
+    # than Cnt.b to the contacts of the strip it abuts. The gap under each row grows until they clear.
+    strip_margin = pcells.contact_margins(tap_pcell, TAP, TAP)[1]
+    row_to_tap = ROW_TO_TAP
+    while pcells.contact_margins(tap_pcell, row_height + row_to_tap + TAP_TO_ROW, TAP)[0] + strip_margin < CONT_SPACE:
+        row_to_tap += GRID
+        if row_to_tap > ROW_TO_TAP + 400:
+            raise LayoutError(f"{spec.name}: no gap under the rows lets the side contacts clear Cnt.b")
+    pitch_y = row_height + row_to_tap + TAP + TAP_TO_ROW
     ring_left = 0
     first_unit_x = ring_left + TAP + RING_TO_UNIT
     units_right = first_unit_x + (columns - 1) * pitch_x + unit_width
     ring_right = units_right + RING_TO_UNIT
     ring_width = ring_right + TAP - ring_left
     row_y = [TAP + TAP_TO_ROW + r * pitch_y for r in range(rows)]
-    strip_y = [0] + [y + row_height + ROW_TO_TAP for y in row_y]
+    strip_y = [0] + [y + row_height + row_to_tap for y in row_y]
     ring_top = strip_y[-1] + TAP
 
     across = pcells.add("tap_across", tap_pcell, {"w": _um(ring_width), "l": _um(TAP)})
@@ -211,7 +232,7 @@ def build(spec, folder, grid=None):
         top.add(gdstk.Reference(cells[across.name], (ring_left / 1000, y / 1000)))
     for lower in strip_y[:-1]:
         for x in (ring_left, ring_right):
-            # A side segment is a strip turned upright, so its contacts stay clear of the strips it abuts.
+            # A side segment is a strip turned upright, abutting the strips above and below it
             top.add(gdstk.Reference(cells[side.name], ((x + TAP) / 1000, (lower + TAP) / 1000), rotation=math.pi / 2))
     for x in (ring_left, ring_right):
         _rect(top, METAL1, x + 30, 30, x + TAP - 30, ring_top - 30)
