@@ -40,8 +40,11 @@ $(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
 	touch $@
 
-# The pump's sized netlist, every size a plain number
-pump: $(BUILD)/chargepump/chargepump.spice
+# The pump's sized netlist, every size a plain number, and its layout around the compiled arrays
+pump: $(BUILD)/chargepump/chargepump.spice $(BUILD)/chargepump/chargepump.gds
+
+$(BUILD)/chargepump/chargepump.gds: $(BUILD)/chargepump/chargepump.spice $(BUILD)/arrays/.done $(wildcard src/buttress/chargepump/*.py)
+	$(PYTHON) -m buttress pump-layout --netlist $< --arrays $(BUILD)/arrays --out $@
 
 $(BUILD)/chargepump/chargepump.spice: $(PUMP_TEMPLATE) $(PUMP_SIZES) $(wildcard src/buttress/chargepump/*.py) src/buttress/kit.py | $(ENVIRONMENT)
 	$(PYTHON) -m buttress pump --template $(PUMP_TEMPLATE) --sizes $(PUMP_SIZES) --out $@
@@ -73,9 +76,10 @@ check-devices: devices
 check-arrays: arrays
 	$(PYTHON) -m buttress check $(ARRAY_SPEC) --gds-dir $(BUILD)/arrays
 
-# Committed pictures for doc/arrays.rst, rendered again after a layout change
-pictures: arrays
+# Committed pictures for doc/arrays.rst and doc/chargepump.rst, rendered again after a layout change
+pictures: arrays pump
 	for array in $(ARRAYS); do $(PYTHON) -m buttress picture $(BUILD)/arrays/$$array.gds doc/images/$$array.png || exit 1; done
+	$(PYTHON) -m buttress picture $(BUILD)/chargepump/chargepump.gds doc/images/chargepump.png --width 1000
 
 # Committed plots for doc/devices.rst, drawn again after the tables change
 plots: devices

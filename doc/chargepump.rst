@@ -228,71 +228,126 @@ includes the bias. VCTRL is held by a voltage source through 1 Ohm and swept fro
 
 It also writes its curves to pump_currents.txt in its run folder, which the plot below reads.
 
-Results on the schematic
-------------------------
+Layout
+------
 
-These come from ``signoff run signoff/chargepump.toml`` (run by ``make signoff``). The locked rows run on the schematic as
-their ROW/schematic items, because the pump has no layout yet, and stay open in signoff/pending. The
-last two rows are our own, from the plan's budgets, and are printed only. The grid is 3.0, 3.3 and
-3.6 V by -20, 27 and 85 C at each of the five process corners (45 points), and the Monte Carlo is 40
-fixed-seed samples at 3.0 and 3.6 V at each corner.
+The pump is drawn by ``make`` (``buttress pump-layout``, src/buttress/chargepump/layout.py) from its
+sized netlist and the compiled arrays, which it places as subcells with their own labels removed.
+
+- pump_dn_array sits at the bottom and pump_up_array at the top. Between them lie the resistor row,
+  an NMOS row in a ptap ring on VSS and a PMOS row in its own N-well with an ntap ring on VDD.
+- Each row is flanked by two channels of Metal2 tracks, one a net. Sources and drains leave a row on
+  one side and gates on the other, each through a Via1 and Via2 stack and a Metal3 stub to its
+  track. Every channel is reached from one side only, so no two stubs cross.
+- Metal3 risers on the right join a net's tracks across channels, and every port is labelled on its
+  riser, on Metal3, in the top cell.
+- The buffer's input pairs and both steering pairs sit side by side, each between two dummies of
+  its own size with every terminal on the supply. LVS drops the dummies as shorted devices.
+- A ptap ring on VSS surrounds the whole block, 4 um clear of everything inside, because the PMOS
+  array has no substrate tie of its own.
+- VCTRL and the dummy node are drawn by the same channel router from the switches, not as
+  a mirrored pair. Their extracted wiring capacitances come out alike (below).
+
+.. image:: images/chargepump.png
+   :alt: Layout of the charge pump, rendered from its GDS by KLayout
+
+The picture is rendered from the GDS by ``make pictures`` and committed as a generated file.
+
+The figures below come from one ``signoff run signoff/chargepump.toml`` on six cores with the layout
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 221.1 um by 307.1 um, 67,901 um2, the block ring included
+   * - arrays
+     - pump_up_array 5,139 um2, pump_dn_array 12,191 um2
+   * - drc, lvs
+     - clean; LVS matches 235 devices and the 9 ports
+   * - wiring capacitance, whole pump
+     - 3,367 fF
+   * - VCTRL
+     - 188 fF
+   * - dummy node
+     - 190 fF
+
+The VCTRL and dummy-node figures are the sums of the extracted netlist's wiring capacitors on each
+net. The area is over four times the plan's 15,000 um2 for the pump. The arrays take 17,330 um2 of
+it (doc/sizing.rst), and the channels and risers of this first layout much of the rest.
+
+Results
+-------
+
+The locked rows now run on the extracted pump. The schematic figures are from the run before the
+layout (same sizing, ``make signoff`` on six cores). The grid is 3.0, 3.3 and 3.6 V by -20, 27 and
+85 C at each of the five process corners (45 points), and the Monte Carlo is 40 fixed-seed samples at
+3.0 and 3.6 V at each corner. The last three rows are our own, from the plan's budgets, and are
+printed only.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure
+     - Extracted, worst
      - Where
-     - Range over the points
+     - Schematic, worst
    * - updn_mismatch_max
      - at most 5 %
      - 0.153 %
      - ff, 85 C, 3.6 V
-     - 0.023 to 0.153 %
+     - 0.153 %
    * - updn_mismatch_min
      - at least -5 %
      - -0.001 %
      - fs, 85 C, 3.0 V
-     - -0.001 to +0.110 %
+     - -0.001 %
    * - updn_mismatch_max_mc
      - mean + 3 sigma at most 5 %
-     - 2.79 %
+     - 2.73 %
      - ff, 3.6 V
-     - -2.38 to 2.79 %
+     - 2.79 %
    * - updn_mismatch_min_mc
      - mean - 3 sigma at least -5 %
-     - -2.42 %
+     - -2.30 %
      - ff, 3.0 V
-     - -2.42 to 2.73 %
+     - -2.42 %
    * - supply_current
      - at most 100 uA
      - 9.73 uA
      - ff, 85 C, 3.6 V
-     - 9.67 to 9.73 uA
+     - 9.73 uA
    * - buffer_offset (own, printed)
      - at most 50 mV
      - 0.023 mV
      - ff, 85 C, 3.6 V
-     - 0.004 to 0.023 mV
+     - 0.023 mV
    * - buffer_offset_mc (own, printed)
      - mean + 3 sigma at most 50 mV
-     - 9.5 mV
+     - 10.0 mV
      - sf, 3.0 V
-     - -4.1 to 9.5 mV
+     - 9.5 mV
    * - pump_current_budget (own, printed)
      - at most 20 uA
      - 9.73 uA
      - ff, 85 C, 3.6 V
-     - 9.67 to 9.73 uA
+     - 9.73 uA
+
+In DC the wiring capacitance does not act, and only the extracted junction areas differ, so the grid
+rows agree within 0.001 % of mismatch (0.1526 % against 0.1532 % at the worst point) and 0.0001 uA of
+supply current. The Monte Carlo rows differ by up to 0.12 %, because the extracted netlist lists the
+devices in another order, so each sample draws a different set of mismatches.
 
 The systematic mismatch stays within 0.16 % at every corner and grid point, well inside the 1 %
 budget. It is largest at ff, where the DN current rises as VCTRL approaches 2.5 V (its cascode and
 switch drain move up) while the UP current stays flat. At 3.0 V and VCTRL = 2.5 V the UP stack keeps
 enough headroom at every corner, so the UP current does not fall.
 
-The Monte Carlo spread sets the margin. The signed mismatch reaches 2.79 % at 3 sigma at ff and
-3.6 V, against 2 % from the sizing at tt (doc/sizing.rst). The units work in weak inversion (gm/ID
+The Monte Carlo spread sets the margin. The signed mismatch reaches 2.73 % at 3 sigma at ff and
+3.6 V after extraction, against 2 % from the sizing at tt (doc/sizing.rst). The units work in weak inversion (gm/ID
 17.9 for the NMOS units at tt), where gm/ID, and with it the Vth term of the mismatch, grows as the
 temperature falls, so the Monte Carlo at ff and -20 C reads about 40 % above the tt prediction. The
 margin to the 5 % limit is 2.2 % at the worst corner.
@@ -311,6 +366,17 @@ corner of the limits with the kit's libraries, and is committed as a generated f
 .. image:: images/pump_currents.png
    :alt: Iup, Idn and signed mismatch against VCTRL at the five corners
 
+Planted fault
+-------------
+
+tests/faults/half_width_up_unit.patch draws the first UP unit of pump_up_array with its source at half
+width, in the array's netlist and its layout alike, so LVS still passes and the extracted pump is
+simulated. With six units a group, the UP current falls by 50 / 6 = 8.3 %, and the signed mismatch
+must break updn_mismatch_min. Its [[fault]] entry in signoff/chargepump.toml rebuilds the arrays and
+the pump in signoff's copy and names that row, which signoff simulates alone on the clean and on the
+patched copy. In the faults group of a sign-off run of this layout, the patched pump read between
+-8.61 % (ss, 85 C, 3.0 V) and -8.45 % (ff, -20 C, 3.6 V) over the 45 grid points, all past -5 %.
+
 Run time
 --------
 
@@ -324,9 +390,7 @@ that starts each sweep, which ngspice reaches only by gmin stepping.
 Limits
 ------
 
-- The pump has no layout yet, so every locked row is measured on the schematic only and stays
-  open.
-- The buffer's offset is measured in DC. Its mean plus 3 sigma in the Monte Carlo is 10.4 mV, within
+- The buffer's offset is measured in DC. Its mean plus 3 sigma in the Monte Carlo is 10.0 mV, within
   the plan's 50 mV. Its settling after a switch change and its stability with the dummy node's real
   load are not simulated yet.
 - The buffer sources at most the 2.2 uA of MPO, which leaves 10 % over Icp at tt. A PMOS output

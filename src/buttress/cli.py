@@ -83,6 +83,15 @@ def _pump(args):
     return 0
 
 
+def _pump_layout(args):
+    from .chargepump import layout
+
+    figures = layout.build(args.netlist, args.arrays, args.out)
+    print(f"chargepump: layout {figures['gds']}, {figures['width_um']:.2f} x {figures['height_um']:.2f} um, "
+          f"{figures['area_um2']:.0f} um2")
+    return 0
+
+
 def _pump_plot(args):
     from .chargepump import plot
 
@@ -146,6 +155,11 @@ def main(argv=None):
     pump.add_argument("--sizes", default="sizing/chargepump.toml")
     pump.add_argument("--out", default="build/chargepump/chargepump.spice")
     pump.set_defaults(run=_pump)
+    pump_layout = commands.add_parser("pump-layout", help="draw the charge pump's GDS around the compiled arrays")
+    pump_layout.add_argument("--netlist", default="build/chargepump/chargepump.spice")
+    pump_layout.add_argument("--arrays", default="build/arrays")
+    pump_layout.add_argument("--out", default="build/chargepump/chargepump.gds")
+    pump_layout.set_defaults(run=_pump_layout)
     pump_plot = commands.add_parser("pump-plot", help="plot the pump bench's currents and mismatch at every corner")
     pump_plot.add_argument("--bench", default="benches/pump_currents.sp")
     pump_plot.add_argument("--limits", default="signoff/chargepump.limits.toml")

@@ -66,6 +66,19 @@ def _via(cell, via, x, y, metals):
         _rect(cell, metal, x - VIA_METAL, y - VIA_METAL, x + VIA_METAL, y + VIA_METAL)
 
 
+def place_ring(top, across, side, x0, y0, strips, x1):
+    """Tap strips across at each y of strips, upright side segments between them at x0 and x1 - TAP,
+    and a Metal1 bar down each side. across and side are gdstk cells of the kit's tap PCell."""
+    for y in strips:
+        top.add(gdstk.Reference(across, (x0 / 1000, y / 1000)))
+    for lower in strips[:-1]:
+        for x in (x0, x1 - TAP):
+            # A side segment is a strip turned upright, abutting the strips above and below it
+            top.add(gdstk.Reference(side, ((x + TAP) / 1000, (lower + TAP) / 1000), rotation=math.pi / 2))
+    for x in (x0, x1 - TAP):
+        _rect(top, METAL1, x + 30, y0 + 30, x + TAP - 30, strips[-1] + TAP - 30)
+
+
 def _snap(nm):
     return int(round(nm / GRID)) * GRID
 
@@ -228,14 +241,7 @@ def build(spec, folder, grid=None):
     cells = pcells.load(library)
     unit, track_limit, unit_columns = _unit(spec, source, cascode, row_height, cells, library)
 
-    for y in strip_y:
-        top.add(gdstk.Reference(cells[across.name], (ring_left / 1000, y / 1000)))
-    for lower in strip_y[:-1]:
-        for x in (ring_left, ring_right):
-            # A side segment is a strip turned upright, abutting the strips above and below it
-            top.add(gdstk.Reference(cells[side.name], ((x + TAP) / 1000, (lower + TAP) / 1000), rotation=math.pi / 2))
-    for x in (ring_left, ring_right):
-        _rect(top, METAL1, x + 30, 30, x + TAP - 30, ring_top - 30)
+    place_ring(top, cells[across.name], cells[side.name], ring_left, 0, strip_y, ring_right + TAP)
 
     # UNITS
     for r, row in enumerate(grid):

@@ -9,11 +9,11 @@ every block.
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the charge pump's sized netlist and every layout and netlist from source into build/ |
+| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, and the charge pump's sized netlist and layout from source into build/ |
 | `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, then `signoff run` on every configuration in signoff/ |
 
 `make check-arrays`, `make check-devices` and `make check-prediction` run those checks alone. `make pictures` renders the
-pictures of doc/arrays.rst again from the built GDS, `make plots` draws the plots of
+pictures of doc/arrays.rst and doc/chargepump.rst again from the built GDS, `make plots` draws the plots of
 doc/devices.rst again from the tables, and `make pump-plot` runs the pump's testbench at every corner
 and draws the plot of doc/chargepump.rst.
 
@@ -43,7 +43,7 @@ and prints signoff/pending.
 
 | folder | contents |
 |---|---|
-| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), the pump's sizing and prediction check, array compiler and netlister, the pump's netlist writer |
+| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), the pump's sizing and prediction check, array compiler and netlister, the pump's netlist writer and layout |
 | cells/ | hand-written SPICE of own cells, such as the charge pump's template |
 | benches/ | ngspice testbenches named in the sign-off configurations |
 | sizing/ | design targets and settings (the device sweeps, the pump's targets, the locked accuracy bound) and the sizing views that `buttress size` writes (pump_arrays.toml, chargepump.toml, predictions.toml) |
