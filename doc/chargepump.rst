@@ -253,7 +253,7 @@ sized netlist and the compiled arrays, which it places as subcells with their ow
 
 The picture is rendered from the GDS by ``make pictures`` and committed as a generated file.
 
-The figures below come from one ``signoff run signoff/chargepump.toml`` on six cores with the layout
+The figures below come from ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` on the layout
 above.
 
 .. list-table::
@@ -262,13 +262,13 @@ above.
    * - Figure
      - Value
    * - size
-     - 221.1 um by 307.1 um, 67,901 um2, the block ring included
+     - 221.1 um by 307.9 um, 68,089 um2, the block ring included
    * - arrays
      - pump_up_array 5,139 um2, pump_dn_array 12,191 um2
    * - drc, lvs
      - clean; LVS matches 235 devices and the 9 ports
    * - wiring capacitance, whole pump
-     - 3,367 fF
+     - 3,369 fF
    * - VCTRL
      - 188 fF
    * - dummy node
@@ -281,8 +281,9 @@ it (doc/sizing.rst), and the channels and risers of this first layout much of th
 Results
 -------
 
-The locked rows now run on the extracted pump. The schematic figures are from the run before the
-layout (same sizing, ``make signoff`` on six cores). The grid is 3.0, 3.3 and 3.6 V by -20, 27 and
+The locked rows now run on the extracted pump. The extracted figures are from a whole ``signoff run``
+at the commit that first drew the layout, whose channel beside the NMOS gates was then 0.8 um lower,
+and the schematic figures from the run before the layout (same sizing, ``make signoff`` on six cores). The grid is 3.0, 3.3 and 3.6 V by -20, 27 and
 85 C at each of the five process corners (45 points), and the Monte Carlo is 40 fixed-seed samples at
 3.0 and 3.6 V at each corner. The last three rows are our own, from the plan's budgets, and are
 printed only.
@@ -380,12 +381,14 @@ patched copy. In the faults group of a sign-off run of this layout, the patched 
 Run time
 --------
 
-The figures above come from one ``make signoff`` on six cores (``taskset -c 2-7``), which took
-7 min 25 s, with 438 s in the spec group: 45 grid runs and 400 Monte Carlo runs of pump_currents. The
-runs took 40 min of processor time in all, about 5 s each on one core, because the sized arrays hold
-188 devices. On the two cores of CI the pump's sign-off therefore takes about 20 minutes, twice the
-10 minutes that the plan budgets for it. Each run spends much of its time in the operating point
-that starts each sweep, which ngspice reaches only by gmin stepping.
+In the CI run on two cores at the commit that first drew the layout (``.ci/run`` on a fresh clone,
+``taskset -c 0,1``), the whole ``make test`` took 1,769 s and ended in SIGNOFF PASS. Its spec group
+took 1,389 s for 45 grid runs and 400 Monte Carlo runs of pump_currents on the extracted pump, and its
+faults group 285 s, most of it the half-width fault, whose row signoff simulates one run at a time.
+Each run takes about 6 s on one core, because the sized arrays hold 188 devices and every sweep
+starts from an operating point that ngspice reaches only by gmin stepping. The pump's sign-off is
+therefore about twice the 10 minutes that the plan budgets for it, and the whole CI run took 33
+minutes.
 
 Limits
 ------

@@ -105,3 +105,17 @@ def test_port_without_a_connection_fails(built, tmp_path):
 def test_instance_holds_its_nets():
     instance = Instance("XM1", ["d", "g", "s", "b"], "sg13_hv_nmos", 1.0, 0.45)
     assert instance.nets[1] == "g"
+
+
+@pytest.mark.parametrize("tracks, fits", [(3, True), (4, False)])
+def test_channel_wider_than_its_room_fails(tracks, fits):
+    channel = Channel("test")
+    channel.y0 = 0
+    channel.reserved = 2 * layout.CHANNEL_MARGIN + 2 * layout.TRACK_PITCH    # room for three tracks
+    for k in range(tracks):
+        channel.add(f"net{k}", 1000 * k, 0)
+    if fits:
+        channel.check()
+    else:
+        with pytest.raises(LayoutError, match="channel test needs"):
+            channel.check()

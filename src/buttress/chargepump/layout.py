@@ -96,6 +96,7 @@ class Channel:
         self.name = name
         self.stubs = []  # (net, x, y of the terminal)
         self.y0 = None
+        self.reserved = None  # the height left for it, where that was set before its stubs were known
 
     def add(self, net, x, y):
         self.stubs.append((net, x, y))
@@ -109,6 +110,11 @@ class Channel:
 
     def height(self):
         return 2 * CHANNEL_MARGIN + max(len(self.nets()) - 1, 0) * TRACK_PITCH
+
+    def check(self):
+        if self.reserved is not None and self.height() > self.reserved:
+            raise LayoutError(f"channel {self.name} needs {self.height()} nm for {len(self.nets())} tracks, "
+                              f"and {self.reserved} nm were left for it")
 
     def track_y(self, net):
         return self.y0 + CHANNEL_MARGIN + self.nets().index(net) * TRACK_PITCH
@@ -293,7 +299,6 @@ def build(netlist_path, arrays_folder, out_path):
 
     # RESISTORS, LYING DOWN, TERMINALS DOWNWARD TO THEIR CHANNEL
     # A PCell's body runs up from 0 to l, so turned a quarter it runs left from 0 to -l.
-    resistor_y = None
     channels["R"].y0 = y
     placed = []
     x = 0
@@ -301,7 +306,8 @@ def build(netlist_path, arrays_folder, out_path):
         length = round(resistor.l * 1000)
         placed.append((resistor, pcell, x + length + 1000))
         x += length + 4000
-    y += 2 * CHANNEL_MARGIN + max(len({n for r in resistors for n in r.nets[:2]}) - 1, 0) * TRACK_PITCH + BLOCK_GAP
+    channels["R"].reserved = 2 * CHANNEL_MARGIN + max(len({n for r in resistors for n in r.nets[:2]}) - 1, 0) * TRACK_PITCH
+    y += channels["R"].reserved + BLOCK_GAP
     resistor_y = y + 700
     for resistor, pcell, rx in placed:
         length = round(resistor.l * 1000)
@@ -313,8 +319,11 @@ def build(netlist_path, arrays_folder, out_path):
 
     # NMOS ROW BETWEEN ITS GATE CHANNEL AND ITS SOURCE-DRAIN CHANNEL
     channels["C1"].y0 = y
-    nmos_gates = [i.nets[1] for i in mos["nmos"]]
-    y += 2 * CHANNEL_MARGIN + max(len(set(nmos_gates)) - 1, 0) * TRACK_PITCH + BLOCK_GAP
+    # The row's stubs are drawn with the row, so the channels beside it are sized from its instances,
+    # dummies included
+    nmos_gates = {i.nets[1] for i in rows["nmos"].instances}
+    channels["C1"].reserved = 2 * CHANNEL_MARGIN + max(len(nmos_gates) - 1, 0) * TRACK_PITCH
+    y += channels["C1"].reserved + BLOCK_GAP
     nmos_y = y
     y = rows["nmos"].draw(top, cells, nmos_y, channels["B1"], channels["C1"], channels["B1"]) + BLOCK_GAP
     channels["B1"].y0 = y
@@ -322,8 +331,9 @@ def build(netlist_path, arrays_folder, out_path):
 
     # PMOS ROW
     channels["B2"].y0 = y
-    pmos_sd = {n for i in mos["pmos"] for n in (i.nets[0], i.nets[2])} | {"VDD"}
-    y += 2 * CHANNEL_MARGIN + max(len(pmos_sd) - 1, 0) * TRACK_PITCH + BLOCK_GAP
+    pmos_sd = {n for i in rows["pmos"].instances for n in (i.nets[0], i.nets[2])} | {"VDD"}
+    channels["B2"].reserved = 2 * CHANNEL_MARGIN + max(len(pmos_sd) - 1, 0) * TRACK_PITCH
+    y += channels["B2"].reserved + BLOCK_GAP
     y = rows["pmos"].draw(top, cells, y, channels["A2"], channels["B2"], channels["B2"]) + BLOCK_GAP
     channels["A2"].y0 = y
     y += channels["A2"].height()
@@ -331,7 +341,8 @@ def build(netlist_path, arrays_folder, out_path):
     # UP ARRAY AT THE TOP
     channels["A1"].y0 = y
     cell, straps, box, nets = arrays["pump_up_array"]
-    y += 2 * CHANNEL_MARGIN + max(len(set(nets.values())) - 1, 0) * TRACK_PITCH + BLOCK_GAP
+    channels["A1"].reserved = 2 * CHANNEL_MARGIN + max(len(set(nets.values())) - 1, 0) * TRACK_PITCH
+    y += channels["A1"].reserved + BLOCK_GAP
     shift_x, shift_y = -box[0], y - box[1]
     top.add(gdstk.Reference(cell, (shift_x / 1000, shift_y / 1000)))
     for port, (x, low, high) in straps.items():
@@ -339,60 +350,21 @@ def build(netlist_path, arrays_folder, out_path):
     ceiling = box[3] + shift_y
 
     # TRACKS AND STUBS
+    for channel in channels.values():
+        channel.check()
     width = max(rows["nmos"].width, rows["pmos"].width, *(a[2][2] - a[2][0] for a in arrays.values()),
                 *(p[2] + 1000 for p in placed))
-    where = {}
-    for channel in channels.values():
-        for net, x, y_terminal in channel.stubs:
-            track = channel.track_y(net)
-            _rect(top, METAL3, x - STUB_WIDTH // 2, min(y_terminal, track) - VIA_METAL, x + STUB_WIDTH // 2,
-                  max(y_terminal, track) + VIA_METAL)
-            _via(top, VIA2, x, track, (METAL2, METAL3))
-            where.setdefault(net, {}).setdefault(channel.name, []).append(x)
+    where = draw_stubs(top, channels)
 
-    # RISERS JOIN A NET'S TRACKS ACROSS CHANNELS AND CARRY THE PORTS
+    # RISERS, RING AND PORTS
     riser_nets = sorted(net for net, found in where.items() if len(found) > 1 or net in PORTS)
     missing = [port for port in PORTS if port not in where]
     if missing:
         raise LayoutError(f"ports with no connection: {missing}")
     riser_x = {net: width + 3000 + k * RISER_PITCH for k, net in enumerate(riser_nets)}
-
-    # SUBSTRATE TIE RING AROUND THE WHOLE BLOCK
-    ring_x0, ring_y0 = -BLOCK_RING_GAP - TAP, -BLOCK_RING_GAP - TAP
-    ring_x1 = max(riser_x.values()) + RISER_WIDTH + BLOCK_RING_GAP + TAP
-    ring_height = ceiling + BLOCK_RING_GAP + TAP - ring_y0
-    ring_width = ring_x1 - ring_x0
-    margin = block_pcells.contact_margins("ptap1", TAP, TAP)[1]
-    while block_pcells.contact_margins("ptap1", ring_height - 2 * TAP, TAP)[0] + margin < CONT_SPACE:
-        ring_height += GRID
-    across = block_pcells.add("ring_across", "ptap1", {"w": _um(ring_width), "l": _um(TAP)})
-    side = block_pcells.add("ring_side", "ptap1", {"w": _um(ring_height - 2 * TAP), "l": _um(TAP)})
-    ring_cells = block_pcells.load(library)
-    ring_y1 = ring_y0 + ring_height
-    place_ring(top, ring_cells[across.name], ring_cells[side.name], ring_x0, ring_y0, [ring_y0, ring_y1 - TAP], ring_x1)
-    for x0, y0, x1, y1 in ((ring_x0, ring_y0, ring_x1, ring_y0 + TAP), (ring_x0, ring_y1 - TAP, ring_x1, ring_y1),
-                           (ring_x0, ring_y0, ring_x0 + TAP, ring_y1), (ring_x1 - TAP, ring_y0, ring_x1, ring_y1)):
-        _rect(top, THICKGATEOX, x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN)
-    tie_y = _stack(top, riser_x["VSS"], ring_y0 + TAP // 2, 1)
-    for net, found in where.items():
-        for name, xs in found.items():
-            track = channels[name].track_y(net)
-            right = max(xs) if net not in riser_x else riser_x[net]
-            _rect(top, METAL2, min(xs) - VIA_METAL, track - TRACK_WIDTH // 2, right + VIA_METAL, track + TRACK_WIDTH // 2)
-            if net in riser_x:
-                _via(top, VIA2, riser_x[net], track, (METAL2, METAL3))
-        if net in riser_x:
-            tracks = [channels[name].track_y(net) for name in found]
-            low, high = min(tracks) - VIA_METAL, max(tracks) + VIA_METAL
-            if net in PORTS:
-                low, high = min(low, channels["C2"].y0), max(high, channels["A1"].y0 + channels["A1"].height())
-            if net == "VSS":
-                low = tie_y - VIA_METAL
-            x = riser_x[net]
-            _rect(top, METAL3, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
-            if net in PORTS:
-                _rect(top, METAL3_PIN, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
-                top.add(gdstk.Label(net, (x / 1000, (low + high) / 2000), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+    x1 = max(riser_x.values()) + RISER_WIDTH + BLOCK_RING_GAP + TAP
+    tie_y = block_ring(top, library, block_pcells, x1, ceiling, riser_x["VSS"])
+    draw_risers(top, channels, where, riser_x, tie_y)
 
     library.add(top)
     out_path = Path(out_path)
@@ -401,3 +373,58 @@ def build(netlist_path, arrays_folder, out_path):
     (x0, y0), (x1, y1) = top.bounding_box()
     return {"gds": out_path, "width_um": x1 - x0, "height_um": y1 - y0, "area_um2": (x1 - x0) * (y1 - y0),
             "ceiling": ceiling}
+
+
+def draw_stubs(top, channels):
+    """Metal3 from each terminal to its track; returns {net: {channel: [x of each stub]}}."""
+    where = {}
+    for channel in channels.values():
+        for net, x, y_terminal in channel.stubs:
+            track = channel.track_y(net)
+            _rect(top, METAL3, x - STUB_WIDTH // 2, min(y_terminal, track) - VIA_METAL, x + STUB_WIDTH // 2,
+                  max(y_terminal, track) + VIA_METAL)
+            _via(top, VIA2, x, track, (METAL2, METAL3))
+            where.setdefault(net, {}).setdefault(channel.name, []).append(x)
+    return where
+
+
+def block_ring(top, library, pcells, x1, ceiling, tie_x):
+    """The block's ptap ring on VSS around everything up to x1 and ceiling; returns its tie's Via2 y."""
+    x0 = y0 = -BLOCK_RING_GAP - TAP
+    height = ceiling + BLOCK_RING_GAP + TAP - y0
+    margin = pcells.contact_margins("ptap1", TAP, TAP)[1]
+    while pcells.contact_margins("ptap1", height - 2 * TAP, TAP)[0] + margin < CONT_SPACE:
+        height += GRID
+    across = pcells.add("ring_across", "ptap1", {"w": _um(x1 - x0), "l": _um(TAP)})
+    side = pcells.add("ring_side", "ptap1", {"w": _um(height - 2 * TAP), "l": _um(TAP)})
+    cells = pcells.load(library)
+    y1 = y0 + height
+    place_ring(top, cells[across.name], cells[side.name], x0, y0, [y0, y1 - TAP], x1)
+    for left, bottom, right, upper in ((x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1), (x0, y0, x0 + TAP, y1),
+                                       (x1 - TAP, y0, x1, y1)):
+        _rect(top, THICKGATEOX, left - WELL_MARGIN, bottom - WELL_MARGIN, right + WELL_MARGIN, upper + WELL_MARGIN)
+    return _stack(top, tie_x, y0 + TAP // 2, 1)
+
+
+def draw_risers(top, channels, where, riser_x, tie_y):
+    """Tracks out to their net's riser, the risers, and each port's pin and label on its riser."""
+    for net, found in where.items():
+        for name, xs in found.items():
+            track = channels[name].track_y(net)
+            right = max(xs) if net not in riser_x else riser_x[net]
+            _rect(top, METAL2, min(xs) - VIA_METAL, track - TRACK_WIDTH // 2, right + VIA_METAL, track + TRACK_WIDTH // 2)
+            if net in riser_x:
+                _via(top, VIA2, riser_x[net], track, (METAL2, METAL3))
+        if net not in riser_x:
+            continue
+        tracks = [channels[name].track_y(net) for name in found]
+        low, high = min(tracks) - VIA_METAL, max(tracks) + VIA_METAL
+        if net in PORTS:
+            low, high = min(low, channels["C2"].y0), max(high, channels["A1"].y0 + channels["A1"].height())
+        if net == "VSS":
+            low = tie_y - VIA_METAL
+        x = riser_x[net]
+        _rect(top, METAL3, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
+        if net in PORTS:
+            _rect(top, METAL3_PIN, x - RISER_WIDTH // 2, low, x + RISER_WIDTH // 2, high)
+            top.add(gdstk.Label(net, (x / 1000, (low + high) / 2000), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
