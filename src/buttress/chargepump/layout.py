@@ -5,9 +5,9 @@ from pathlib import Path
 import gdstk
 
 from .. import kit
-from ..arrays.layout import (CONT_BOTTOM, CONT_SIZE, CONT_SPACE, GRID, POLY_PAD, POLY_PAD_HEIGHT, TAP, VIA, VIA_METAL,
+from ..arrays.layout import (CONT_BOTTOM, CONT_SIZE, CONT_SPACE, GRID, POLY_PAD, POLY_PAD_HEIGHT, TAP, VIA_METAL,
                              WELL_MARGIN, LayoutError, _Kit, _rect, _um, _via, place_ring)
-from ..kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, THICKGATEOX,
+from ..kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, THICKGATEOX,
                    VIA1, VIA2)
 
 # Distances in nm on the kit's 5 nm grid
