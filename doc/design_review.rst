@@ -32,9 +32,9 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The rows updn_mismatch_max, updn_mismatch_min and their Monte Carlo rows, included by
        signoff/chargepump.toml, on benches/pump_currents.sp, which prints both signed figures.
        tests/test_pump_bench.py runs the bench on a stand-in pump of known currents and checks the
-       sign in both orders. The rows are met on the schematic (doc/chargepump.rst) and stay pending
-       until the pump is laid out. The prediction check compares the sigma of the signed mismatch at
-       1.65 V (doc/sizing.rst).
+       sign in both orders. The rows are met on the extracted pump at every corner and grid point and
+       in the Monte Carlo (doc/chargepump.rst). The prediction check compares the sigma of the signed
+       mismatch at 1.65 V (doc/sizing.rst).
    * - 2
      - A V-to-I converter of one NMOS and rppd carries no current below its threshold V0 (0.47 V at
        ff and 85 C to 0.73 V at ss and -20 C). At 2 MHz/V the loop would lock near 2.2 V at tt and
