@@ -28,11 +28,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: arrays devices size pump
 
+ifneq ($(ENVIRONMENT),)
 $(ENVIRONMENT): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
 	.venv/bin/pip install -q -e ".[test]"
 	touch $@
+endif
 
 arrays: $(BUILD)/arrays/.done
 

@@ -59,14 +59,21 @@ def test_missing_predictions_file_fails(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("max_ratio = 1.5\nquantities = []\n", "no samples"),
-    ("samples = 1\nmax_ratio = 1.5\nquantities = []\n", "at least 2"),
-    ("samples = 40\nmax_ratio = 1.0\nquantities = []\n", "above 1"),
+    ("samples = 39\nmax_ratio = 1.5\nquantities = [\"up_current_ua\"]\n", "at least 40"),
+    ("samples = 40\nmax_ratio = 1.0\nquantities = [\"up_current_ua\"]\n", "above 1"),
+    ("samples = 40\nmax_ratio = 1.5\nquantities = []\n", "at least one figure"),
+    ("samples = 40\nmax_ratio = 1.5\nquantities = [\"phase_ns\"]\n", "no Monte Carlo figure for phase_ns"),
 ])
 def test_garbled_accuracy_settings_fail(tmp_path, text, message):
     path = tmp_path / "accuracy.toml"
     path.write_text(text)
     with pytest.raises(AccuracyError, match=message):
         accuracy.read_settings(path)
+
+
+def test_nothing_to_compare_fails():
+    with pytest.raises(AccuracyError, match="no quantity"):
+        accuracy.compare(PREDICTED, PREDICTED, 1.5, [])
 
 
 def test_monte_carlo_figures_by_hand():

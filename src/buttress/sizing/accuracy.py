@@ -9,6 +9,8 @@ from ..devices.sweep import cores
 from ..files import read_toml
 
 FIGURES = ("iup_ua", "idn_ua", "idd_ua")
+QUANTITIES = ("up_current_ua", "dn_current_ua", "mismatch_sigma_pct", "supply_current_ua")
+LEAST_SAMPLES = 40  # the specification's Monte Carlo
 
 
 class AccuracyError(ValueError):
@@ -20,10 +22,16 @@ def read_settings(path):
     for key in ("samples", "max_ratio", "quantities"):
         if key not in settings:
             raise AccuracyError(f"{path}: no {key}")
-    if not isinstance(settings["samples"], int) or settings["samples"] < 2:
-        raise AccuracyError(f"{path}: samples = {settings['samples']!r} is not a count of at least 2")
+    if not isinstance(settings["samples"], int) or settings["samples"] < LEAST_SAMPLES:
+        raise AccuracyError(f"{path}: samples = {settings['samples']!r} is not a count of at least {LEAST_SAMPLES}")
     if not settings["max_ratio"] > 1:
         raise AccuracyError(f"{path}: max_ratio = {settings['max_ratio']!r} must be above 1")
+    quantities = settings["quantities"]
+    if not isinstance(quantities, list) or not quantities:
+        raise AccuracyError(f"{path}: quantities must name at least one figure")
+    unknown = [name for name in quantities if name not in QUANTITIES]
+    if unknown:
+        raise AccuracyError(f"{path}: no Monte Carlo figure for {', '.join(map(str, unknown))}")
     return settings
 
 
@@ -80,6 +88,8 @@ def measure(samples):
 
 def compare(predicted, measured, max_ratio, quantities):
     """Ratio of each Monte Carlo figure to its prediction, and whether every one lies within max_ratio."""
+    if not quantities:
+        raise AccuracyError("no quantity to compare")
     lines = []
     passed = True
     for name in quantities:
