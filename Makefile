@@ -93,7 +93,8 @@ pump-plot: arrays pump
 
 test: pytest check-arrays check-devices check-prediction signoff
 
-pytest: | $(ENVIRONMENT)
+# Some tests read the built gm/ID tables
+pytest: devices
 	$(PYTHON) -m pytest -q
 
 signoff: all

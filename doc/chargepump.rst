@@ -104,17 +104,17 @@ values at tt.
      - Current
    * - pump_dn_array
      - NMOS units
-     - 8.25 / 9.6, cascode 8.25 / 1
+     - 8.3 / 9.5, cascode 8.3 / 1
      - ref, leg and dn groups of 12 units
      - 2 uA a group
    * - pump_up_array
      - PMOS units
-     - 6.45 / 9.8, cascode 6.45 / 1
+     - 6.5 / 9.75, cascode 6.5 / 1
      - ref and up groups of 6 units
      - 2 uA a group
    * - MNB
      - NMOS
-     - 6.2 / 9.6, m = 2
+     - 6.2 / 9.5, m = 2
      - current into the PMOS cascode-bias diode
      - 0.25 uA
    * - MBP, MPB
@@ -144,12 +144,12 @@ values at tt.
      - none static
    * - MNT
      - NMOS
-     - 9.9 / 9.6
+     - 9.95 / 9.5
      - NMOS pair tail
      - 0.2 uA
    * - MPT
      - PMOS
-     - 3.85 / 9.8
+     - 3.9 / 9.75
      - PMOS pair tail
      - 0.2 uA
    * - MN1, MN2, MP1, MP2
@@ -159,22 +159,22 @@ values at tt.
      - 0.1 uA each
    * - MT1, MT2
      - PMOS
-     - 7.75 / 9.8
+     - 7.8 / 9.75
      - folding sources
      - 0.4 uA each
    * - MC1, MC2
      - PMOS
-     - 5.8 / 1
+     - 5.85 / 1
      - summing-stage cascodes on vcp
      - 0.3 uA each
    * - MD1, MD2
      - NMOS
-     - 7.4 / 1, m = 2
+     - 7.45 / 1, m = 2
      - summing-stage cascodes on vcn
      - 0.3 uA each
    * - MM1, MM2
      - NMOS
-     - 9.9 / 9.6, m = 2
+     - 9.95 / 9.5, m = 2
      - summing mirror
      - 0.4 uA each
    * - MO
@@ -184,7 +184,7 @@ values at tt.
      - 0.2 to 4.2 uA
    * - MPO
      - PMOS
-     - 8.5 / 9.8, m = 5
+     - 8.6 / 9.75, m = 5
      - output source
      - 2.2 uA
    * - MCC
@@ -349,7 +349,7 @@ enough headroom at every corner, so the UP current does not fall.
 
 The Monte Carlo spread sets the margin. The signed mismatch reaches 2.73 % at 3 sigma at ff and
 3.6 V after extraction, against 2 % from the sizing at tt (doc/sizing.rst). The units work in weak inversion (gm/ID
-17.9 for the NMOS units at tt), where gm/ID, and with it the Vth term of the mismatch, grows as the
+18.0 for the NMOS units at tt), where gm/ID, and with it the Vth term of the mismatch, grows as the
 temperature falls, so the Monte Carlo at ff and -20 C reads about 40 % above the tt prediction. The
 margin to the 5 % limit is 2.2 % at the worst corner.
 

@@ -44,13 +44,27 @@ its flicker noise density at 1 Hz, sfl.
 A lookup takes L, VDS and VSB and exactly one of gm/ID, ID/W or VGS, and returns VGS, ID/W, gm/ID,
 gds/ID, Vth, Vdsat, Cgg/W and both noise densities per um of width. Within a table it interpolates
 linearly in VDS, with cubic Lagrange weights in log L and in VSB, and with a cubic Hermite curve
-through ln ID whose slope at each grid point is the model's own gm/ID. gm/ID is solved on the branch
-above its peak, where it falls with VGS. Below 10 pA/um the model's gm/ID is numerical noise, so that
-part of the sweep is never used. A point outside the table (L, VDS from 50 mV, VSB, or a gm/ID or ID/W
-that the curve does not reach) fails with a message that gives the table's range.
+through ln ID whose slope at each grid point is the model's own gm/ID. gm is read from the slope of
+that curve for every lookup, so the gm/ID and ID/W returned lie on one curve. Below 10 pA/um the
+model's gm/ID is numerical noise, so that part of the sweep is never used. A point outside the table
+(L, VDS from 50 mV, VSB, or a gm/ID or ID/W that the curve does not reach) fails with a message that
+gives the table's range.
 
-The lookup is compared with a direct ngspice operating point of the same device at a point off every
-grid axis (sg13_hv_nmos, mos_tt, 27 C, L = 1.3 um, VDS = 1.17 V, VSB = 0.45 V, gm/ID = 12):
+gm/ID is solved on the branch above its peak, where it falls with VGS. The first grid point at or
+below the gm/ID asked for closes the interval, and within it the slope of the Hermite curve, a
+quadratic in the interval's parameter, is set equal to gm/ID and solved in closed form. The root
+inside the interval is taken. Both roots can lie inside only where the slope falls through gm/ID and
+climbs back to it at the far grid point, and then the first is taken. Interpolating gm/ID linearly
+between the 50 mV grid points instead puts VGS high wherever gm/ID is convex in VGS. At the second
+point below, such a solve on the same tables lies 1.98 mV in VGS and 3.0 % in ID/W above the direct
+sweep, past both limits, and a device test on the built tables holds it there. ID/W is solved on
+the same curve, by bisection of ln ID within the grid interval, so a lookup by ID/W returns the ID/W
+asked for. Solved by linear interpolation of ln ID, it came back 0.5 to 2.8 % high at four points of
+the built nmos tt, 27 C table, and a device test holds those points to the curve.
+
+The lookup is compared with two direct ngspice runs of the same device. The first is an operating
+point at the lookup's VGS, at a point off every grid axis (sg13_hv_nmos, mos_tt, 27 C, L = 1.3 um,
+VDS = 1.17 V, VSB = 0.45 V, gm/ID = 12):
 
 .. list-table::
    :header-rows: 1
@@ -61,34 +75,62 @@ grid axis (sg13_hv_nmos, mos_tt, 27 C, L = 1.3 um, VDS = 1.17 V, VSB = 0.45 V, g
      - Difference
      - Limit
    * - ID
-     - 7.175 uA
-     - 7.192 uA
+     - 7.050 uA
+     - 7.066 uA
      - -0.23 %
      - 2 %
    * - gm
-     - 86.10 uS
-     - 85.68 uS
-     - +0.50 %
+     - 84.60 uS
+     - 84.73 uS
+     - -0.15 %
      - 2 %
    * - gds
-     - 0.5985 uS
-     - 0.5977 uS
-     - +0.12 %
+     - 0.5909 uS
+     - 0.5901 uS
+     - +0.14 %
      - 5 %
    * - Cgg
-     - 40.01 fF
-     - 40.09 fF
-     - -0.21 %
+     - 39.94 fF
+     - 40.03 fF
+     - -0.22 %
      - 5 %
    * - drain noise
-     - 1.096e-24 A2/Hz
-     - 1.094e-24 A2/Hz
-     - +0.19 %
+     - 1.084e-24 A2/Hz
+     - 1.082e-24 A2/Hz
+     - +0.21 %
      - 5 %
 
-The drain noise also agrees with a hand figure. 4kT gm at 27 C is 1.66e-20 J times 85.7 uS, or
-1.42e-24 A2/Hz, so the model's noise factor is 0.77 at this point, as expected for a device in
+The drain noise also agrees with a hand figure. 4kT gm at 27 C is 1.66e-20 J times 84.7 uS, or
+1.41e-24 A2/Hz, so the model's noise factor is 0.77 at this point, as expected for a device in
 saturation.
+
+The second run checks the gm/ID solve where gm/ID is convex in VGS (sg13_hv_nmos, mos_tt, 27 C,
+L = 1 um, VDS = 1.65 V, VSB = 0, gm/ID = 15). ngspice sweeps VGS 20 mV either side of the lookup's
+VGS in 0.1 mV steps, and its meas command finds the VGS where gm over ids of the device falls through
+15, and ID there. VGS is compared in absolute terms and ID/W relative to the sweep. A sweep that
+does not reach the gm/ID, and a missing or garbled line of the printed result, fail the check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Table
+     - DC sweep
+     - Difference
+     - Limit
+   * - VGS
+     - 681.427 mV
+     - 681.433 mV
+     - -0.006 mV
+     - 1 mV
+   * - ID/W
+     - 0.4926 uA/um
+     - 0.4926 uA/um
+     - -0.01 %
+     - 1 %
+
+The figures of both points are from ``make check-devices``, run after the solve moved onto the
+Hermite curve.
 
 The plots show gm/ID against ID/W at VDS = 1.65 V and VSB = 0 for three lengths, at every corner and
 temperature. They are drawn from the tables by ``make plots`` (``buttress devices plot``) and are
@@ -234,20 +276,22 @@ with gm/ID looked up in the tt, 27 C table at the mirror's own ID/W and VDS = VG
      - Difference
      - Limit
    * - NMOS
-     - 10.90 /V
-     - 2.761 %
+     - 10.87 /V
+     - 2.753 %
      - 2.857 %
-     - +3.50 %
+     - +3.81 %
      - 10 %
    * - PMOS
-     - 6.88 /V
-     - 1.145 %
+     - 6.87 /V
+     - 1.144 %
      - 1.204 %
-     - +5.14 %
+     - +5.26 %
      - 10 %
 
 Both Monte Carlo figures lie above the prediction, by about one and a half and two and a half times
-the 2.2 % standard error of a 1000-sample sigma.
+the 2.2 % standard error of a 1000-sample sigma. The gm/ID figures are from the lookup with gm read
+from the Hermite slope and ID/W solved on it (``buttress devices check``, which ``make check-devices``
+runs).
 
 Run time
 --------

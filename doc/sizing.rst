@@ -13,6 +13,13 @@ The arrays and the pump are built from the committed copies, and ``signoff run``
 to the view just built (its [[rebuilt]] entries). The full log of every choice and its reason is
 build/sizing/report.txt. The figures below are from that log.
 
+The gm/ID lookup solves gm/ID and ID/W on the Hermite curve of ln ID and reads gm from its slope
+(doc/devices.rst). That change moved the lookup's ID/W by up to 3 %, and ``make size`` then kept every
+gm/ID choice and unit count but changed the unit sizes. The pump_dn_array units became 8.3 um by
+9.5 um (from 8.25 um by 9.6 um) and the pump_up_array units 6.5 um by 9.75 um (from 6.45 um by
+9.8 um), and the devices sized from the units (MC, MD, MM, MNB, MNT, MPO, MPT and MT) followed. The
+committed views were written again from that run, and the figures below are from it.
+
 Targets
 -------
 
@@ -43,8 +50,8 @@ Decisions
 
 - **Source gm/ID.** For each device the step takes the least gm/ID whose Vdsat, at the current
   density fixed at tt, stays within the source headroom at every process corner and temperature of
-  the tables. The PMOS sources need gm/ID 9 (worst Vdsat 0.196 V at ss, 85 C), and the NMOS sources
-  could run at gm/ID 5 (0.361 V at ss, 85 C).
+  the tables. The PMOS sources need gm/ID 9 (worst Vdsat 0.195 V at ss, 85 C), and the NMOS sources
+  could run at gm/ID 5 (0.360 V at ss, 85 C).
 - **Group area.** The UP/DN ratio is (leg / dn) times (up / PMOS reference), so the random mismatch
   is the NMOS group pair and the PMOS group pair added in power. For a pair coefficient
   k = sqrt((gm/ID A_VT)^2 + A_beta^2), the least total gate that meets sigma^2 = sum k^2 / A gives
@@ -57,16 +64,16 @@ Decisions
   group, the NMOS units cannot reach both a low gm/ID and the area that its A_VT asks for.
 - **Units.** For each unit count from 2 to 16 a group, the unit's L is found by bisection so that the
   unit holds its share of the area at the chosen gm/ID, and the array is drawn by the compiler to
-  read its area. The least area wins: 12 units a group for pump_dn_array (12,191 um2, units
-  8.25 um by 9.6 um) and 6 units a group for pump_up_array (5,139 um2, units 6.45 um by 9.8 um).
+  read its area. The least area wins: 12 units a group for pump_dn_array (12,128 um2, units
+  8.3 um by 9.5 um) and 6 units a group for pump_up_array (5,145 um2, units 6.5 um by 9.75 um).
   Fewer units need a W over 10 um, and more units spend more area on the dummy ring. In
   pump_up_array the dummy ring now takes 18 of 30 sites, against 16 of 24 before.
 - **Cascodes.** The least cascode gm/ID within its headroom is 11 (NMOS) and 16 (PMOS) at L = 1 um.
   The cascode sits beside its source in one row, so it takes the source's width at no cost in area,
-  which puts it at gm/ID 28.0 (NMOS) and 19.1 (PMOS) at tt, with a lower Vdsat.
+  which puts it at gm/ID 28.3 (NMOS) and 19.3 (PMOS) at tt, with a lower Vdsat.
 - **Cascode bias.** MBP and MPB (2.3 um by 10 um) and MBN (0.3 um by 10 um, the models' least W) set
   the unit sources' VDS at 0.2 V (PMOS) and 0.4 V (NMOS) at tt. Over the corners the PMOS sources keep
-  at least 22 mV over Vdsat (ss, -20 C) and the NMOS sources 200 mV (ff, -20 C).
+  at least 24 mV over Vdsat (ss, -20 C) and the NMOS sources 202 mV (ff, -20 C).
 - **Switches.** At its stack's tight end a 1 um switch of the least L passes Icp with far less than
   0.05 V, so the least switch width of the targets (1 um) sets them.
 - **Mirrors.** MNB, MNT, MPT, MT, MM and MPO copy a unit at its own density and length, and MC and
@@ -90,13 +97,13 @@ The plan's hand figures for tt and the step's own, side by side:
      - 12 of 0.167 uA (NMOS), 6 of 0.333 uA (PMOS)
    * - source gm/ID
      - 10
-     - 17.9 (NMOS), 9.0 (PMOS)
+     - 18.0 (NMOS), 9.0 (PMOS)
    * - gate a matched group
      - about 313 um2
-     - 950 um2 (NMOS), 379 um2 (PMOS)
+     - 946 um2 (NMOS), 380 um2 (PMOS)
    * - provisional units before sizing
      - 8 um by 10 um in both arrays
-     - 8.25 um by 9.6 um (NMOS), 6.45 um by 9.8 um (PMOS)
+     - 8.3 um by 9.5 um (NMOS), 6.5 um by 9.75 um (PMOS)
 
 Predictions and the Monte Carlo check
 -------------------------------------
@@ -114,20 +121,21 @@ two group pairs added in power, each with the fit's edge term per unit:
      - Gate a group
      - Sigma
    * - NMOS (leg, dn)
-     - 17.90
-     - 950 um2
-     - 0.587 %
+     - 18.00
+     - 946 um2
+     - 0.591 %
    * - PMOS (up, reference)
-     - 8.98
-     - 379 um2
-     - 0.305 %
+     - 9.02
+     - 380 um2
+     - 0.306 %
 
 ``make check-prediction`` (``buttress check-prediction``) runs benches/pump_prediction.sp on the
 sized pump's schematic in 40 fixed-seed samples under mos_tt_mismatch (seeds 9001 to 9040), one
 folder and one thread a run, in parallel over the cores. Each quantity must lie within the 1.5 of
 sizing/accuracy.toml of its prediction, both ways. The currents are compared with the Monte Carlo
 mean, and the mismatch sigma with the sigma of the signed mismatch. It fails on a missing quantity,
-a garbled file, fewer than 40 samples or draws that are not all different.
+a garbled file, fewer than 40 samples or draws that are not all different. The figures below are
+from ``buttress check-prediction`` on the committed views as regenerated above.
 
 .. list-table::
    :header-rows: 1
@@ -139,18 +147,18 @@ a garbled file, fewer than 40 samples or draws that are not all different.
    * - up_current_ua
      - 2.0
      - 1.997
-     - 0.999
+     - 0.998
    * - dn_current_ua
      - 2.0
      - 1.998
      - 0.999
    * - mismatch_sigma_pct
-     - 0.6615
-     - 0.6098
-     - 0.922
+     - 0.666
+     - 0.6133
+     - 0.921
    * - supply_current_ua
      - 9.70
-     - 9.707
+     - 9.712
      - 1.001
 
 The specification's bound is 1.5 and we aim at 1.2. Every ratio lies within 8 % of one. The sigma of
@@ -165,7 +173,7 @@ Limits
   that depends on the device data.
 - The cascodes' and switches' own mismatch is left out of the prediction. A cascode changes its
   unit's current only through the source's output resistance.
-- The arrays now take 17,330 um2 together, over the plan's 15,000 um2 budget for the whole pump,
+- The arrays now take 17,273 um2 together, over the plan's 15,000 um2 budget for the whole pump,
   because the 2 % random target sets the NMOS area as above.
 - The prediction is made at tt only. The Monte Carlo rows of the specification run at every corner
   (doc/chargepump.rst).

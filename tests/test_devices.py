@@ -94,6 +94,40 @@ def profile_arrays(profile, start=1e-8, step=0.1):
     return table_arrays(vgs, current, ratios * current, np.full(shape, 0.5))
 
 
+# gm/ID as c0 + c1 VGS + c2 VGS^2, so ln ID is a cubic that the Hermite curve holds exactly
+CONVEX = (40.0, -40.0, 12.0)  # 15 /V at VGS = 5/6 V
+CONCAVE = (30.0, -5.0, -10.0)  # 20 /V at VGS = (sqrt(425) - 5) / 20 V
+CONVEX_GATE = 5 / 6
+CONCAVE_GATE = (math.sqrt(425) - 5) / 20
+
+
+def cubic_log(coefficients, vgs, start=1e-9):
+    c0, c1, c2 = coefficients
+    return math.log(start) + c0 * vgs + c1 * vgs**2 / 2 + c2 * vgs**3 / 3
+
+
+def cubic_arrays(coefficients, step=0.05, top=1.2):
+    """Every L, VSB and VDS share one curve whose gm/ID is the polynomial."""
+    c0, c1, c2 = coefficients
+    vgs = np.round(np.arange(0, top + step / 2, step), 6)
+    shape = (len(LENGTH_AXIS), len(VSB_AXIS), len(VDS_AXIS), vgs.size)
+    current = np.broadcast_to(np.exp(cubic_log(coefficients, vgs)), shape).copy()
+    return table_arrays(vgs, current, (c0 + c1 * vgs + c2 * vgs**2) * current, np.full(shape, 0.5))
+
+
+def linear_gate(looked, curves, gm_id):
+    """VGS by the lookup's former solve, gm/ID taken linear between grid points."""
+    ratio = np.where(curves["id"] >= FLOOR * looked.width, curves["gm"] / curves["id"], -np.inf)
+    peak = int(np.argmax(ratio))
+    below = peak + int(np.argmax(ratio[peak:] <= gm_id))
+    high, low = ratio[below - 1], ratio[below]
+    return looked.vgs[below - 1] + (high - gm_id) / (high - low) * (looked.vgs[below] - looked.vgs[below - 1])
+
+
+def hermite_slope(y0, y1, m0, m1, t):
+    return (6 * t**2 - 6 * t) * (y0 - y1) + (3 * t**2 - 4 * t + 1) * m0 + (3 * t**2 - 2 * t) * m1
+
+
 def raw_bytes(columns, binary=True):
     """Vectors in the layout ngspice writes, binary or ASCII."""
     names = list(columns)
@@ -484,6 +518,37 @@ def test_lookup_by_vgs_matches_the_model(gate):
     assert point["gm_id"] == pytest.approx(ekv_gm_id(gate, threshold), rel=0.01)
 
 
+@pytest.mark.parametrize("coefficients, gm_id, gate", [(CONVEX, 15.0, CONVEX_GATE), (CONCAVE, 20.0, CONCAVE_GATE)])
+def test_gm_id_solved_on_a_cubic_ln_id(coefficients, gm_id, gate):
+    arrays = cubic_arrays(coefficients)
+    looked = Table(arrays)
+    point = looked.lookup(1.0, 0.6, 0.4, gm_id=gm_id)
+    assert point["vgs"] == pytest.approx(gate, abs=1e-9)
+    assert point["id_w"] * WIDTH == pytest.approx(math.exp(cubic_log(coefficients, gate)), rel=1e-9)
+    assert point["gm_id"] == pytest.approx(gm_id, rel=1e-12)
+
+    # The former solve misses by about 0.3 mV here, so the cases tell the two apart
+    assert abs(linear_gate(looked, looked._curves(1, 1, 0.6), gm_id) - gate) > 1e-4
+
+
+@pytest.mark.parametrize("coefficients", [CONVEX, CONCAVE])
+@pytest.mark.parametrize("gate", [0.525, 0.6, 0.8333, 1.19])
+def test_gm_id_read_from_the_slope_of_ln_id(coefficients, gate):
+    c0, c1, c2 = coefficients
+    looked = Table(cubic_arrays(coefficients))
+    point = looked.lookup(1.0, 0.6, 0.4, vgs=gate)
+    assert point["gm_id"] == pytest.approx(c0 + c1 * gate + c2 * gate**2, rel=1e-9)
+    assert looked.lookup(1.0, 0.6, 0.4, gm_id=point["gm_id"])["vgs"] == pytest.approx(gate, abs=1e-9)
+
+
+def test_lookup_by_current_returns_the_current_asked_for():
+    gate = 0.525
+    id_w = math.exp(cubic_log(CONVEX, gate)) / WIDTH
+    point = Table(cubic_arrays(CONVEX)).lookup(1.0, 0.6, 0.4, id_w=id_w)
+    assert point["id_w"] == pytest.approx(id_w, rel=1e-9)
+    assert point["vgs"] == pytest.approx(gate, abs=1e-9)
+
+
 def test_saved_table_loads_and_looks_up(tmp_path):
     # Stored as sweep.one stores it, the 4-D arrays in single precision
     path = tmp_path / "nmos_tt_27.npz"
@@ -507,6 +572,33 @@ def test_gm_id_solved_above_the_peak(profile, gm_id, gate):
     point = Table(profile_arrays(profile)).lookup(1.0, 0.6, 0.4, gm_id=gm_id)
     assert point["vgs"] == pytest.approx(gate, abs=1e-9)
     assert point["gm_id"] == pytest.approx(gm_id, rel=1e-9)
+
+
+# ln ID rises 14 (convex gm/ID) or 16 (concave) across the interval, with end slopes 20 and 10 in either order
+@pytest.mark.parametrize("y1, m0, m1, target, fraction", [
+    (14.0, 20.0, 10.0, 15.0, (16 - math.sqrt(136)) / 12),  # the lesser root, the other above 1
+    (16.0, 20.0, 10.0, 15.0, (math.sqrt(136) - 4) / 12),  # the greater root, the other below 0
+    (14.0, 10.0, 20.0, 15.0, (math.sqrt(136) - 4) / 12),
+    (16.0, 10.0, 20.0, 15.0, (16 - math.sqrt(136)) / 12),
+    (15.0, 20.0, 10.0, 15.0, 0.5),  # ln ID quadratic, so the slope is linear
+    (12.0, 20.0, 10.0, 10.0, 5 / 9),  # falls through 10 and climbs back to it at the end
+])
+def test_slope_root_in_the_interval(y1, m0, m1, target, fraction):
+    found = table._slope_root(0.0, y1, m0, m1, target)
+    assert found == pytest.approx(fraction, abs=1e-12)
+    assert hermite_slope(0.0, y1, m0, m1, found) == pytest.approx(target, abs=1e-9)
+
+
+def test_slope_root_outside_the_interval_is_none():
+    assert table._slope_root(0.0, 15.0, 20.0, 10.0, 25.0) is None
+    assert table._slope_root(0.0, 14.0, 20.0, 10.0, 9.0) is None
+    assert table._slope_root(0.0, 12.0, 20.0, 10.0, 5.0) is None  # below the dip's least slope of 9.1
+
+
+def test_gm_id_solve_without_a_root_fails(monkeypatch):
+    monkeypatch.setattr(table, "_slope_root", lambda *args: None)
+    with pytest.raises(TableError, match="the slope of ln ID misses gm/ID = 15"):
+        Table(cubic_arrays(CONVEX)).lookup(1.0, 0.6, 0.4, gm_id=15.0)
 
 
 @pytest.mark.parametrize("profile", [PROFILE_PEAK_FIRST, PROFILE_PEAK_SECOND])
@@ -958,6 +1050,134 @@ def test_compare_without_a_number_fails(figure, reference):
     assert "cannot compare" in result.lines[0]
 
 
+PROJECT_CROSSING = {"device": "nmos", "corner": "tt", "temperature": 27, "length_um": 1.0, "vds": 1.65, "vsb": 0.0,
+                    "gm_id": 15.0, "window": 0.02, "step": 0.0001}
+
+
+def test_project_crossing_point_and_limits():
+    chosen = settings.read(ROOT / "sizing" / "devices.toml")
+    assert check.crossing_point(chosen) == PROJECT_CROSSING
+    assert chosen["checks"]["crossing_vgs_limit_mv"] == 1.0
+    assert chosen["checks"]["crossing_tolerance"] == 0.01
+
+
+@pytest.mark.parametrize("figure, passes", [(682.0, True), (682.01, False), (680.0, True), (679.99, False)])
+def test_crossing_vgs_at_its_limit(figure, passes):
+    limit = settings.read(ROOT / "sizing" / "devices.toml")["checks"]["crossing_vgs_limit_mv"]
+    result = Result("edge")
+    result.compare_absolute("VGS", figure, 681.0, limit, " mV")
+    assert result.passed is passes
+    assert result.lines[0].startswith(f"VGS: {'pass' if passes else 'FAIL'}")
+
+
+@pytest.mark.parametrize("figure, passes", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_crossing_current_at_its_tolerance(figure, passes):
+    tolerance = settings.read(ROOT / "sizing" / "devices.toml")["checks"]["crossing_tolerance"]
+    result = Result("edge")
+    result.compare("ID/W", figure, 1.0, tolerance, " A/um")
+    assert result.passed is passes
+
+
+@pytest.mark.parametrize("figures", [(681.0, 683.0), (683.0, 681.0)])
+def test_one_absolute_failure_fails_the_result(figures):
+    result = Result("order")
+    for figure in figures:
+        result.compare_absolute("VGS", figure, 681.0, 1.0, " mV")
+    assert not result.passed
+
+
+@pytest.mark.parametrize("figure, reference", [(math.nan, 681.0), (681.0, math.inf)])
+def test_absolute_compare_without_a_number_fails(figure, reference):
+    result = Result("numbers")
+    result.compare_absolute("VGS", figure, reference, 1.0, " mV")
+    assert not result.passed
+    assert "cannot compare" in result.lines[0]
+
+
+def crossing_settings(**point):
+    chosen = settings.read(SETTINGS)
+    chosen["checks"].update(gm_id_crossing=dict(PROJECT_CROSSING, vds=0.6, vsb=0.4, **point),
+                            crossing_vgs_limit_mv=1.0, crossing_tolerance=0.01)
+    return chosen
+
+
+@pytest.mark.parametrize("key", ["gm_id_crossing", "crossing_vgs_limit_mv", "crossing_tolerance"])
+def test_crossing_without_its_settings_fails(key):
+    chosen = crossing_settings()
+    del chosen["checks"][key]
+    with pytest.raises(SettingsError, match=rf"\[checks\] lacks {key}"):
+        check.crossing_point(chosen)
+
+
+def test_crossing_without_its_step_fails():
+    chosen = crossing_settings()
+    del chosen["checks"]["gm_id_crossing"]["step"]
+    with pytest.raises(SettingsError, match="the gm/ID crossing lacks step"):
+        check.crossing_point(chosen)
+
+
+@pytest.mark.parametrize("point", [{"step": 0.0}, {"step": 0.02}, {"corner": "xx"}, {"temperature": 85},
+                                   {"device": "xmos"}])
+def test_crossing_with_bad_settings_fails(point):
+    with pytest.raises(SettingsError, match="the gm/ID crossing's"):
+        check.crossing_point(crossing_settings(**point))
+
+
+@pytest.mark.parametrize("device, sign", [("nmos", 1), ("pmos", -1)])
+def test_crossing_deck_signs(device, sign):
+    lines = check.crossing_deck(dict(PROJECT_CROSSING, device=device), 10.0, 0.68).splitlines()
+    model = f"sg13_hv_{device}"
+    assert lines[0] == f"{model} gm/ID crossing against the table"
+    assert lines[1:3] == [".lib cornerMOShv.lib mos_tt", ".temp 27"]
+    assert f"vd d 0 {sign * 1.65}" in lines
+    assert f"xm d g 0 b {model} w=10.0u l=1.0u" in lines
+    assert f"dc vg {sign * 0.66:.6f} {sign * 0.70:.6f} {sign * 0.0001:g}" in lines
+    assert f"let ratio = abs(@n.xm.n{model}[gm]) / abs(@n.xm.n{model}[ids])" in lines
+    assert "meas dc crossing_vgs when ratio=15.0 fall=1" in lines
+    assert "meas dc crossing_ids find current when ratio=15.0 fall=1" in lines
+
+
+def crossing_run(tmp_path, monkeypatch, lines):
+    """The crossing check on the convex cubic table, under an ngspice that only prints lines."""
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    np.savez(folder / "nmos_tt_27.npz", **cubic_arrays(CONVEX))
+    script = "".join(f"echo '{line}'\n" for line in lines)
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path, script)) + os.pathsep + os.environ["PATH"])
+    return check.gm_id_crossing(crossing_settings(), table.Tables(folder), tmp_path)
+
+
+CONVEX_CURRENT = math.exp(cubic_log(CONVEX, CONVEX_GATE))
+
+
+@pytest.mark.parametrize("shift, scale, failing", [
+    (0.0, 1.0, None),
+    (0.0015, 1.0, "VGS"),
+    (-0.0015, 1.0, "VGS"),
+    (0.0, 1.015, "ID/W"),
+    (0.0, 0.985, "ID/W"),
+])
+def test_crossing_against_printed_figures(kit_env, tmp_path, monkeypatch, shift, scale, failing):
+    result = crossing_run(tmp_path, monkeypatch, [f"crossing_vgs = {CONVEX_GATE + shift:.9e}",
+                                                  f"crossing_ids = {CONVEX_CURRENT * scale:.9e}"])
+    assert result.passed is (failing is None), result.text()
+    if failing:
+        assert [line.split(":")[0] for line in result.lines if ": FAIL" in line] == [failing]
+    assert "dc vg 0.813333 0.853333 0.0001" in (tmp_path / "runs" / "gm_id_crossing" / "crossing.sp").read_text()
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["crossing_vgs = 8.333333e-01"], "ngspice printed no crossing_ids"),
+    ([], "ngspice printed no crossing_vgs, crossing_ids"),
+    (["crossing_vgs = 8.333333e-01", "crossing_ids = 4.9.2e-06"], "garbled ngspice line"),
+    (["crossing_vgs =", "crossing_ids = 4.92e-06"], "garbled ngspice line"),
+    (["Error: measure  crossing_vgs  when(WHEN) : out of interval"], "ngspice failed in .*crossing.sp"),
+])
+def test_crossing_with_missing_or_garbled_output_fails(kit_env, tmp_path, monkeypatch, lines, message):
+    with pytest.raises(SpiceError, match=message):
+        crossing_run(tmp_path, monkeypatch, lines)
+
+
 PRINTED_NAMES = ["@n.xm.nsg13_hv_nmos[ids]", "@n.xm.nsg13_hv_nmos[gm]"]
 
 
@@ -1040,6 +1260,62 @@ def test_small_sweep_against_operating_point(spice_env, tmp_path, device, length
                                            "length_um": length, "vds": 1.2, "vsb": 0.3, "gm_id": gm_id}
     result = check.operating_point(chosen, table.Tables(tmp_path / "tables"), tmp_path)
     assert result.passed, result.text()
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_direct_crossing_is_where_the_model_reaches_gm_id(spice_env, tmp_path, device):
+    point = dict(PROJECT_CROSSING, device=device, window=0.05)
+    output = spice.run(check.crossing_deck(point, 10.0, 0.7), tmp_path / "sweep", "crossing")
+    found = check._printed(output, ["crossing_vgs", "crossing_ids"])
+
+    # An operating point at the VGS found
+    model = kit.MODELS[device]
+    sign = 1 if device == "nmos" else -1
+    names = [f"@n.xm.n{model}[gm]", f"@n.xm.n{model}[ids]"]
+    deck = "\n".join([f"{model} at the crossing", ".lib cornerMOShv.lib mos_tt", ".temp 27",
+                      f"vd d 0 {sign * 1.65}", f"vg g 0 {found['crossing_vgs']}", "vb b 0 0",
+                      f"xm d g 0 b {model} w=10.0u l=1.0u", ".control", "op", "print " + " ".join(names), ".endc", ".end"])
+    direct = check._printed(spice.run(deck + "\n", tmp_path / "op", "op"), names)
+    assert abs(direct[names[0]] / direct[names[1]]) == pytest.approx(15.0, rel=1e-4)
+    assert abs(direct[names[1]]) == pytest.approx(abs(found["crossing_ids"]), rel=1e-4)
+
+
+BUILT_TABLE = ROOT / "build" / "devices" / "tables" / "nmos_tt_27.npz"
+
+
+def built_tables():
+    # make test builds the tables before pytest, so a missing one is a failure and never a skip
+    assert BUILT_TABLE.is_file(), f"{BUILT_TABLE} is missing; run make devices"
+    return table.Tables(BUILT_TABLE.parent)
+
+
+def test_linear_solve_missed_the_crossing_on_the_built_tables(spice_env, tmp_path):
+    chosen = settings.read(ROOT / "sizing" / "devices.toml")
+    point = check.crossing_point(chosen)
+    built = built_tables().get(point["device"], point["corner"], point["temperature"])
+    where = point["length_um"], point["vds"], point["vsb"]
+    assert point["length_um"] in built.lengths and point["vsb"] in built.vsb
+
+    # The former solve, with its ID read from the same Hermite curve
+    curves = built._curves(list(built.lengths).index(point["length_um"]), list(built.vsb).index(point["vsb"]), point["vds"])
+    former = built.lookup(*where, vgs=linear_gate(built, curves, point["gm_id"]))
+    looked = built.lookup(*where, gm_id=point["gm_id"])
+
+    output = spice.run(check.crossing_deck(point, built.width, looked["vgs"]), tmp_path, "crossing")
+    direct = check._printed(output, ["crossing_vgs", "crossing_ids"])
+    id_w = direct["crossing_ids"] / built.width
+    limit, tolerance = chosen["checks"]["crossing_vgs_limit_mv"], chosen["checks"]["crossing_tolerance"]
+    assert abs(former["id_w"] / id_w - 1) > tolerance
+    assert 1e3 * abs(former["vgs"] - direct["crossing_vgs"]) > limit
+    assert abs(looked["id_w"] / id_w - 1) <= tolerance
+    assert 1e3 * abs(looked["vgs"] - direct["crossing_vgs"]) <= limit
+
+
+@pytest.mark.parametrize("length, vds, id_w", [(0.8, 3.0, 2e-7), (0.8, 3.0, 3e-8), (2.0, 1.65, 1e-7), (0.45, 0.6, 5e-6)])
+def test_lookup_by_current_on_the_built_tables(length, vds, id_w):
+    # Before the current was solved on the Hermite curve, these returned 0.5 to 2.8 % more than asked for
+    point = built_tables().get("nmos", "tt", 27).lookup(length, vds, 0.0, id_w=id_w)
+    assert point["id_w"] == pytest.approx(id_w, rel=1e-9)
 
 
 def test_small_monte_carlo_gives_the_kit_pair_sigma(spice_env, tmp_path):

@@ -50,7 +50,7 @@ def test_dn_array_devices(arrays):
     assert sum(name.startswith("XD") for name in devices) == 2 * (8 * 8 - 36)
     sources = [d for name, d in devices.items() if name.startswith("XS")]
     assert all(nets[2] == nets[3] == "VSS" and nets[1] == "VG" and model == "sg13_hv_nmos" for nets, model, *_ in sources)
-    assert all(w == "8.25u" and l == "9.6u" for _, _, w, l in sources)
+    assert all(w == "8.3u" and l == "9.5u" for _, _, w, l in sources)
 
 
 def test_source_and_cascode_share_a_private_node(arrays):

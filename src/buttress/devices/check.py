@@ -5,7 +5,10 @@ import numpy as np
 
 from ..kit import MODELS
 from . import pelgrom, spice
+from .settings import DEVICES, SettingsError
 from .table import Tables
+
+CROSSING_KEYS = ("device", "corner", "temperature", "length_um", "vds", "vsb", "gm_id", "window", "step")
 
 
 class Result:
@@ -25,6 +28,18 @@ class Result:
         self.passed &= verdict == "pass"
         self.lines.append(f"{label}: {verdict} {figure:.4g} against {reference:.4g}{unit}, "
                           f"{100 * error:+.2f} % (limit {100 * tolerance:g} %)")
+
+    def compare_absolute(self, label, figure, reference, limit, unit=""):
+        """Difference of figure from reference, failing past the limit."""
+        if not (math.isfinite(figure) and math.isfinite(reference)):
+            self.passed = False
+            self.lines.append(f"{label}: FAIL cannot compare {figure!r} with {reference!r}")
+            return
+        error = figure - reference
+        verdict = "pass" if abs(error) <= limit else "FAIL"
+        self.passed &= verdict == "pass"
+        self.lines.append(f"{label}: {verdict} {figure:.6g} against {reference:.6g}{unit}, "
+                          f"{error:+.3f}{unit} (limit {limit:g}{unit})")
 
     def note(self, line):
         self.lines.append(line)
@@ -77,6 +92,60 @@ def operating_point(settings, tables, folder):
     result.compare("gds", looked["gds_id"] * current, direct["gds"], other, " S")
     result.compare("Cgg", looked["cgg_w"] * width, direct["cgg"] + direct["cgsol"] + direct["cgdol"], other, " F")
     result.compare("drain noise", looked["sid_w"] * width, direct["sid"], other, " A2/Hz")
+    return result
+
+
+def crossing_point(settings):
+    checks = settings["checks"]
+    missing = [key for key in ("gm_id_crossing", "crossing_vgs_limit_mv", "crossing_tolerance") if key not in checks]
+    if missing:
+        raise SettingsError(f"[checks] lacks {', '.join(missing)}")
+    point = checks["gm_id_crossing"]
+    missing = [key for key in CROSSING_KEYS if key not in point]
+    if missing:
+        raise SettingsError(f"the gm/ID crossing lacks {', '.join(missing)}")
+    if point["device"] not in DEVICES or point["corner"] not in settings["sweep"]["corners"] \
+            or point["temperature"] not in settings["sweep"]["temperatures"]:
+        raise SettingsError("the gm/ID crossing's device, corner or temperature is not swept")
+    if not 0 < point["step"] < point["window"]:
+        raise SettingsError("the gm/ID crossing's step must be positive and below its window")
+    return point
+
+
+def crossing_deck(point, width, vgs):
+    """A fine DC sweep of VGS about vgs, measuring VGS and ID where gm/ID falls to the point's value."""
+    model = MODELS[point["device"]]
+    sign = 1 if point["device"] == "nmos" else -1
+    start, stop = sign * (vgs - point["window"]), sign * (vgs + point["window"])
+    instance = f"@n.xm.n{model}"
+    return "\n".join([
+        f"{model} gm/ID crossing against the table",
+        f".lib cornerMOShv.lib mos_{point['corner']}", f".temp {point['temperature']}",
+        f"vd d 0 {sign * point['vds']}", f"vg g 0 {start:.6f}", f"vb b 0 {-sign * point['vsb']}",
+        f"xm d g 0 b {model} w={width}u l={point['length_um']}u",
+        ".control", f"save {instance}[gm] {instance}[ids]",
+        f"dc vg {start:.6f} {stop:.6f} {sign * point['step']:g}",
+        f"let ratio = abs({instance}[gm]) / abs({instance}[ids])", f"let current = abs({instance}[ids])",
+        f"meas dc crossing_vgs when ratio={point['gm_id']} fall=1",
+        f"meas dc crossing_ids find current when ratio={point['gm_id']} fall=1",
+        "print crossing_vgs crossing_ids", ".endc", ".end"]) + "\n"
+
+
+def gm_id_crossing(settings, tables, folder):
+    """A lookup by gm/ID against the VGS where a fine DC sweep of the same device reaches that gm/ID."""
+    point = crossing_point(settings)
+    table = tables.get(point["device"], point["corner"], point["temperature"])
+    looked = table.lookup(point["length_um"], point["vds"], point["vsb"], gm_id=point["gm_id"])
+    deck = crossing_deck(point, table.width, looked["vgs"])
+    output = spice.run(deck, Path(folder) / "runs" / "gm_id_crossing", "crossing")
+    direct = _printed(output, ["crossing_vgs", "crossing_ids"])
+    result = Result(f"table against a direct gm/ID crossing ({point['device']}, mos_{point['corner']}, "
+                    f"{point['temperature']} C, L = {point['length_um']} um, VDS = {point['vds']} V, "
+                    f"VSB = {point['vsb']} V, gm/ID = {point['gm_id']})")
+    result.compare_absolute("VGS", 1e3 * looked["vgs"], 1e3 * abs(direct["crossing_vgs"]),
+                            settings["checks"]["crossing_vgs_limit_mv"], " mV")
+    result.compare("ID/W", looked["id_w"], abs(direct["crossing_ids"]) / table.width,
+                   settings["checks"]["crossing_tolerance"], " A/um")
     return result
 
 
@@ -155,5 +224,5 @@ def mirror(settings, fitted, tables, folder):
 def run(settings, folder):
     tables = Tables(Path(folder) / "tables")
     fitted = pelgrom.load(Path(folder) / "pelgrom.json")
-    return [operating_point(settings, tables, folder), kit(fitted, settings["checks"]["kit_tolerance"]),
-            mirror(settings, fitted, tables, folder)]
+    return [operating_point(settings, tables, folder), gm_id_crossing(settings, tables, folder),
+            kit(fitted, settings["checks"]["kit_tolerance"]), mirror(settings, fitted, tables, folder)]

@@ -110,9 +110,11 @@ class Table:
             below = peak + int(np.argmax(branch <= gm_id))
             if below == peak:
                 return self._at(curves, self.vgs[peak])
-            high, low = ratio[below - 1], ratio[below]
-            fraction = (high - gm_id) / (high - low)
-            return self._at(curves, self.vgs[below - 1] + fraction * (self.vgs[below] - self.vgs[below - 1]))
+            step = self.vgs[below] - self.vgs[below - 1]
+            fraction = _slope_root(*_hermite(curves, below - 1, self.vgs), gm_id * step)
+            if fraction is None:
+                raise TableError(f"{self.label}: the slope of ln ID misses gm/ID = {gm_id:g} at {where}")
+            return self._at(curves, self.vgs[below - 1] + fraction * step)
         target = id_w * self.width
         if not valid[first:].all() or np.any(np.diff(current[first:]) <= 0):
             raise TableError(f"{self.label}: ID does not rise with VGS at {where}")
@@ -123,7 +125,7 @@ class Table:
         above = first + int(np.searchsorted(logs[first:], np.log(target)))
         if above == first:
             return self._at(curves, self.vgs[first])
-        fraction = (np.log(target) - logs[above - 1]) / (logs[above] - logs[above - 1])
+        fraction = _value_root(*_hermite(curves, above - 1, self.vgs), np.log(target))
         return self._at(curves, self.vgs[above - 1] + fraction * (self.vgs[above] - self.vgs[above - 1]))
 
     def _at(self, curves, vgs):
@@ -131,18 +133,66 @@ class Table:
         step = self.vgs[k + 1] - self.vgs[k]
         t = (vgs - self.vgs[k]) / step
         point = {name: (1 - t) * values[k] + t * values[k + 1] for name, values in curves.items()}
-        ratios = {name: curves[name] / curves["id"] for name in ("gm", "gds")}
 
-        # ln ID by cubic Hermite, whose slope at each grid point is the model's own gm/ID
-        y0, y1 = np.log(curves["id"][k]), np.log(curves["id"][k + 1])
-        m0 = curves["gm"][k] / curves["id"][k] * step
-        m1 = curves["gm"][k + 1] / curves["id"][k + 1] * step
+        # ln ID by cubic Hermite, whose slope at each grid point is the model's own gm/ID. gm is taken
+        # from the same curve's slope, so a lookup by gm/ID returns exactly the gm/ID asked for.
+        y0, y1, m0, m1 = _hermite(curves, k, self.vgs)
         h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
         point["id"] = float(np.exp(h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1))
-        for name, ratio in ratios.items():
-            point[name] = ((1 - t) * ratio[k] + t * ratio[k + 1]) * point["id"]
+        slope = (6 * t**2 - 6 * t) * (y0 - y1) + (3 * t**2 - 4 * t + 1) * m0 + (3 * t**2 - 2 * t) * m1
+        point["gm"] = float(slope / step * point["id"])
+        ratio = curves["gds"] / curves["id"]
+        point["gds"] = ((1 - t) * ratio[k] + t * ratio[k + 1]) * point["id"]
         point["vgs"] = float(vgs)
         return point
+
+
+def _hermite(curves, k, vgs):
+    """ln ID at grid points k and k + 1, and its slopes there scaled to the interval."""
+    step = vgs[k + 1] - vgs[k]
+    y0, y1 = np.log(curves["id"][k]), np.log(curves["id"][k + 1])
+    m0 = curves["gm"][k] / curves["id"][k] * step
+    m1 = curves["gm"][k + 1] / curves["id"][k + 1] * step
+    return y0, y1, m0, m1
+
+
+def _value_root(y0, y1, m0, m1, target, steps=60):
+    """Fraction of the interval where the Hermite curve of ln ID reaches target, which lies from y0 to y1.
+
+    Bisection, because y0 and y1 bracket the target and so a root is always found inside the interval.
+    """
+    low, high = 0.0, 1.0
+    for _ in range(steps):
+        t = (low + high) / 2
+        value = (2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * m0 + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * m1
+        if value < target:
+            low = t
+        else:
+            high = t
+    return (low + high) / 2
+
+
+def _slope_root(y0, y1, m0, m1, target):
+    """Fraction of the interval where the Hermite slope of ln ID equals target, scaled as m0 and m1 are."""
+    a = 3 * (m0 + m1) - 6 * (y1 - y0)
+    b = 6 * (y1 - y0) - 4 * m0 - 2 * m1
+    c = m0 - target
+
+    # Roots of a t^2 + b t + c in the stable form. a is zero where ln ID is quadratic in VGS, and a
+    # discriminant below zero by no more than rounding is taken as a double root.
+    discriminant = b * b - 4 * a * c
+    if a == 0:
+        roots = [-c / b] if b != 0 else []
+    elif discriminant < -1e-12 * (b * b + abs(4 * a * c)):
+        roots = []
+    else:
+        q = -(b + np.copysign(np.sqrt(max(discriminant, 0.0)), b)) / 2
+        roots = [q / a, c / q] if q != 0 else [0.0]
+
+    # Both roots lie in the interval only where the slope crosses the target and comes back to it at the
+    # far end. The first is taken, as the grid search takes the first point at or below gm/ID.
+    inside = [min(max(t, 0.0), 1.0) for t in roots if -1e-9 <= t <= 1 + 1e-9]
+    return min(inside) if inside else None
 
 
 def _bracket(axis, value):
