@@ -9,9 +9,9 @@ PCell (sg13_hv_pmos or sg13_hv_nmos). A group is a set of units whose cascode dr
 its port carries the sum of their currents.
 
 The units are sized by ``buttress size``, which writes sizing/pump_arrays.toml from
-sizing/pump_targets.toml and the device data. In pump_up_array the source device is 6.45 um wide and
-9.8 um long, the cascode 6.45 um wide and 1 um long, and each group has six units. In pump_dn_array the
-source device is 8.25 um wide and 9.6 um long, the cascode 8.25 um wide and 1 um long, and each group
+sizing/pump_targets.toml and the device data. In pump_up_array the source device is 6.5 um wide and
+9.75 um long, the cascode 6.5 um wide and 1 um long, and each group has six units. In pump_dn_array the
+source device is 8.3 um wide and 9.5 um long, the cascode 8.3 um wide and 1 um long, and each group
 has twelve units. The compiler writes a GDS and a SPICE subcircuit for each array. The netlist is
 written from the placement and never from the GDS, so LVS compares two independent views of the same
 pattern.
@@ -32,14 +32,14 @@ Sites count the dummy ring, and the size is the bounding box of the top cell, po
      - PMOS
      - ref, up
      - 5 x 6
-     - 91.78 x 55.99 um
-     - 5139 um2
+     - 91.48 x 56.24 um
+     - 5145 um2
    * - pump_dn_array
      - NMOS
      - ref, leg, dn
      - 8 x 8
-     - 118.50 x 102.88 um
-     - 12191 um2
+     - 117.70 x 103.04 um
+     - 12128 um2
 
 Common-centroid tiling
 ----------------------
@@ -295,7 +295,8 @@ Two checks read each array's GDS after it is built. ``buttress check sizing/pump
 both on every array, and ``make check-arrays`` and ``make test`` call it. Neither check reads the
 compiler's netlist or its placement to find the units or their groups. Two references come from the
 compiler's tiling: the declared pattern (the placement that the compiler drew) and the least-cost
-placement of the counts found, which the moment rule compares with.
+placement of the counts found, which the moment rule compares with. The array's supply comes from the
+spec.
 
 Extraction
 ~~~~~~~~~~
@@ -307,12 +308,15 @@ and nets with the kit's layers:
 * a MIM unit is found on the MIM layer, with its top plate joined through Vmim to TopMetal1
 * nets are joined from diffusion through Cont and every metal and via up to TopMetal2, and take
   their names from the text labels on each metal
-* taps are Activ without GatPoly, ntap inside NWell and ptap with pSD outside it
+* taps are Activ without GatPoly, ntap inside NWell and ptap with pSD outside it, merged apart so
+  that an ntap strip abutting a ptap strip stays two polygons, each with its own net
 
 A unit's group is the port that its channel reaches, following unlabelled nets through the other
-devices of its stack. A MOS source therefore reaches its group through its cascode. The supply, a
-labelled net that reaches a tap, is left out, and a unit that reaches no other port is a dummy. A unit
-that reaches two ports fails the check. A MIM unit's group is its top plate's port.
+devices of its stack. A MOS source therefore reaches its group through its cascode. The array's supply
+(VDD or VSS, as sizing/pump_arrays.toml declares it) is left out, and a unit that reaches no other port
+is a dummy. The supply is taken from the spec and not from the taps, so a ring tied to another net
+cannot turn the supply into a group port. A unit that reaches two ports fails the check. A MIM unit's
+group is its top plate's port.
 
 Placement symmetry
 ~~~~~~~~~~~~~~~~~~
@@ -334,6 +338,9 @@ other in x or in y share a column or a row. Each kind is then held to these rule
    * - alike
      - the active units differ in W and L (or in plate size); dummies are left to the merged dummy
        width in LVS
+   * - pitch
+     - a unit, dummies included, lies 5 nm (one layout grid step) or more off its place on the regular
+       grid of rows and columns, in x or in y
    * - centroid
      - a group's centroid, taken on the drawn positions, lies more than 5 nm (the layout grid) from
        the centre of the sites
@@ -351,13 +358,39 @@ The moment rule against the least-cost placement catches a bad tiling that is al
 AABB/BBAA in a 2 x 4 array. Its centroids sit on the centre, but its diagonal moments are 0.5 and
 -0.5, where the least-cost tiling has 0 for both.
 
+The moments are taken on site indices, so a unit moved by a few nm changes no moment, and its group's
+centroid moves by that amount over the group's unit count (under 0.5 nm for a 5 nm step in a group of
+twelve). The pitch rule catches such a unit. The compiler places site (r, c) at a constant pitch in x
+and in y, and the check infers that grid from the GDS. The pitch in each direction is the most common
+step per site between two units of one row (or one column), and the origin is the most common start.
+A single misplaced unit therefore moves neither, and on a tie the smaller value is taken. Every unit
+is then measured from its own point of that grid. A failure names the site (row, column, row 0 at the
+bottom, dummy ring included) and the offset in nm.
+
 Guard ring
 ~~~~~~~~~~
 
-The taps are merged, and the ring passes where one tap polygon holds every unit (gate or MIM plate)
-inside its holes and is tied to a port. A gap in the outer ring opens the holes of the rows beside it
-to the outside, so their units lie in no hole. The inner strips of the ladder are not part of the ring,
-and a gap in one of them only merges two holes.
+The tap type that the ring must be made of is taken from the units found:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Ring
+   * - NMOS gates
+     - ptap in the substrate
+   * - PMOS gates
+     - ntap in an N-well
+   * - MIM plates
+     - ptap in the substrate
+
+An array whose units mix these types fails. The ring passes where one polygon of the needed tap type
+holds every unit (gate or MIM plate) inside its holes and is tied to the array's supply, which
+``buttress check`` passes in from the spec. A closed ring of the other type fails with both types
+named, and a ring on another net fails with both nets named. A gap in the outer ring opens the holes
+of the rows beside it to the outside, so their units lie in no hole. The inner strips of the ladder
+are not part of the ring, and a gap in one of them only merges two holes. A missing or garbled supply
+fails the check.
 
 Results
 ~~~~~~~
@@ -371,21 +404,24 @@ Both checks pass on both arrays.
    * - Array
      - Units found
      - Sites
+     - Pitch
      - Centroid offsets
      - Moment error (least-cost)
      - Guard ring
    * - pump_up_array
      - 30 on VG, 30 on VC
      - 5 x 6, as declared
+     - 13,510 x 10,800 nm, no unit off its place
      - 0.00 nm for ref and up
      - 4 (4)
-     - one ring on VDD, 5 holes, 60 of 60 units inside
+     - one ntap ring on VDD, 5 holes, 60 of 60 units inside
    * - pump_dn_array
      - 64 on VG, 64 on VC
      - 8 x 8, as declared
+     - 13,260 x 12,600 nm, no unit off its place
      - 0.00 nm for ref, leg and dn
      - 0 (0)
-     - one ring on VSS, 8 holes, 128 of 128 units inside
+     - one ptap ring on VSS, 8 holes, 128 of 128 units inside
 
 The moment error of pump_up_array is not zero because ref holds four of its six units in the outer
 columns of the core (cc 1.5833) and up four in the inner ones (cc 0.9167). The check holds it to the
@@ -421,9 +457,10 @@ build/signoff/chargepump/faults/.
 Limits of the checks
 ~~~~~~~~~~~~~~~~~~~~
 
-* No rule asks for a regular pitch. A unit may sit up to 0.5 um off its site, and two units of one
-  group moved 200 nm in opposite directions keep every centroid and moment and pass. The case stays
-  in tests/test_symmetry.py as an expected failure.
+* A unit less than one layout grid step (up to 4 nm on the 1 nm database grid) off its place passes
+  the pitch rule.
+* Where the grid is too small for a majority, as in a 2 x 2 array with one unit off, the inferred
+  pitch can follow the misplaced unit. The check still fails, but it may name a correctly placed unit.
 * Every unit of a kind, dummies included, must sit on one grid. Narrow-strip MIM dummies, which the
   loop filter's array may use, would leave that grid and fail the check as it stands.
 * The least-cost placement is the tiling's own, so a fault in the tiling's cost would be shared by the

@@ -65,7 +65,12 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The placement-symmetry check on the GDS (``make check-arrays``) and its tests in
        tests/test_symmetry.py, where both tilings fail as drawn and as declared, a MIM array is found
        and grouped, and an empty or truncated GDS fails. The permuted_tiling fault of
-       signoff/chargepump.toml is caught by it.
+       signoff/chargepump.toml is caught by it. Three further cases are covered on edited copies of the
+       compiler's output. A unit of pump_dn_array moved 5 nm in x or in y fails the pitch rule and one
+       moved 4 nm passes (test_unit_one_grid_step_off_fails, test_unit_under_one_grid_step_off_passes
+       and test_units_off_pitch_fail). In tests/test_ring.py, an ntap ring around the NMOS units of
+       pump_dn_array fails (test_ntap_ring_around_nmos_fails), and so does a ring moved from VSS to
+       VDD (test_ring_off_the_supply_fails and test_command_line_ring_off_the_supply).
    * - 5
      - A rail start at half the nominal Icp Kvco product took 556 to 686 us in a behavioural loop.
        A beta-multiplier bias falls about 23 % at ff, 3.6 V and -20 C, which brings the product

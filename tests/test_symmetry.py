@@ -29,6 +29,10 @@ def units_on(found, kind):
     return [unit for unit in found.units if unit.kind == kind]
 
 
+def pitch_failures(report):
+    return [failure for failure in report.failures if "layout grid step or more" in failure]
+
+
 # DRAWN PATTERNS
 
 @pytest.mark.parametrize("name", sorted(TILINGS))
@@ -54,8 +58,8 @@ def test_groups_come_from_the_wiring(kit_env, tmp_path):
         assert symmetry.pattern(units_on(found, kind)) == grid_of(["a a b b", "b b a a"])
 
 
-@pytest.mark.parametrize("dx, passes", [(20, True), (21, False), (-20, True), (-21, False)])
-def test_centroid_tolerance(kit_env, tmp_path, dx, passes):
+@pytest.mark.parametrize("dx, centred", [(20, True), (21, False), (-20, True), (-21, False)])
+def test_centroid_tolerance(kit_env, tmp_path, dx, centred):
     array = array_of("offset", {"groups": {"a": 4, "b": 4}})
     layout.build(array, tmp_path)
     declared = array.placement()
@@ -69,13 +73,17 @@ def test_centroid_tolerance(kit_env, tmp_path, dx, passes):
         assert offsets["a"] == pytest.approx((dx / 4, 0.0))
         assert offsets["b"] == pytest.approx((0.0, 0.0))
     report = symmetry.check(found, declared, "offset")
-    assert report.passed == passes, report.text()
-    if not passes:
+    assert not report.passed, report.text()
+
+    # The unit itself is off its place by far more than the layout grid, so the pitch rule fails it either way
+    assert [failure.split(":")[0] for failure in pitch_failures(report)] == ["units on VC", "units on VG"], report.text()
+    assert all(f"site ({row}, {column}) is {dx:+d} nm in x and +0 nm in y" in failure for failure in pitch_failures(report))
+    if centred:
+        assert report.failures == pitch_failures(report), report.text()
+    else:
         assert any("the centroid of a is 5.25 nm off the centre" in failure for failure in report.failures)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: units off their pitch in opposite directions keep every "
-                                        "centroid and moment, and no rule asks for a regular pitch")
 def test_units_off_pitch_fail(kit_env, tmp_path):
     array = array_of("pitch", {"groups": {"a": 4, "b": 4}})
     layout.build(array, tmp_path)
@@ -85,6 +93,42 @@ def test_units_off_pitch_fail(kit_env, tmp_path):
     edits.shift_unit(tmp_path / "once.gds", tmp_path / "twice.gds", *sites[-1], -200)
     report = symmetry.check(extract.extract(tmp_path / "twice.gds"), declared, "pitch")
     assert not report.passed, report.text()
+    for (row, column), dx in ((sites[0], 200), (sites[-1], -200)):
+        assert sum(f"site ({row}, {column}) is {dx:+d} nm in x" in failure for failure in pitch_failures(report)) == 2
+
+
+# PITCH OF THE COMPILED ARRAYS
+# pump_dn_array's site (3, 4) holds a dn unit.
+
+@pytest.mark.parametrize("dx, dy", [(5, 0), (-5, 0), (0, 5), (0, -5)])
+def test_unit_one_grid_step_off_fails(kit_env, tmp_path, dx, dy):
+    gds, array = edits.compiled(tmp_path, "pump_dn_array")
+    edits.shift_unit(gds, tmp_path / "shifted.gds", 3, 4, dx, dy)
+    found = extract.extract(tmp_path / "shifted.gds", array.name, array.supply)
+    report = symmetry.check(found, array.placement(), array.name)
+    assert not report.passed, report.text()
+
+    # The centroid of dn's twelve units moves 5 / 12 nm, which the centroid rule lets through
+    assert report.failures == pitch_failures(report), report.text()
+    for kind, failure in zip(("VC", "VG"), report.failures):
+        assert failure == (f"units on {kind}: the unit at site (3, 4) is {dx:+d} nm in x and {dy:+d} nm in y off its "
+                           f"place on the 13260 x 12600 nm pitch, one 5 nm layout grid step or more")
+
+
+@pytest.mark.parametrize("dx, dy", [(4, 0), (-4, 0), (0, 4), (0, -4)])
+def test_unit_under_one_grid_step_off_passes(kit_env, tmp_path, dx, dy):
+    gds, array = edits.compiled(tmp_path, "pump_dn_array")
+    edits.shift_unit(gds, tmp_path / "shifted.gds", 3, 4, dx, dy)
+    report = symmetry.check(extract.extract(tmp_path / "shifted.gds", array.name, array.supply), array.placement(), array.name)
+    assert report.passed, report.text()
+
+
+@pytest.mark.parametrize("name", ["pump_dn_array", "pump_up_array"])
+def test_compiled_arrays_on_pitch(kit_env, tmp_path, name):
+    gds, array = edits.compiled(tmp_path, name)
+    report = symmetry.check(extract.extract(gds, name, array.supply), array.placement(), name)
+    assert report.passed, report.text()
+    assert sum("nm, 0 units 5 nm or more off their place" in line for line in report.lines) == 2, report.text()
 
 
 # MIM ARRAYS
@@ -162,7 +206,7 @@ def test_two_top_cells_need_a_name(kit_env, tmp_path):
 
 @pytest.mark.parametrize("declared", [[], [[]], [["a", "b"], ["a"]], "ab/ba", [["a", 2], ["b", "a"]]])
 def test_garbled_declared_pattern_fails(declared):
-    found = extract.Extraction(None, "top", [], [], [], None, None, [], 1.0)
+    found = extract.Extraction(None, "top", [], [], [], None, [], 1.0)
     with pytest.raises(SymmetryError, match="non-empty grid"):
         symmetry.check(found, declared, "garbled")
 
@@ -187,6 +231,57 @@ def test_lines_in_both_orders(values):
 def test_lines_at_the_spread():
     assert symmetry.lines([0, 500]) == [[0, 500]]
     assert symmetry.lines([0, 501]) == [[0], [501]]
+
+
+@pytest.mark.parametrize("values, found", [([1000, 1005, 1000], 1000), ([1000, 1005, 1005], 1005), ([1005, 1000], 1000)])
+def test_most_common_in_both_orders(values, found):
+    # On a tie the least value is taken
+    assert symmetry.most_common(values) == found
+    assert symmetry.most_common(list(reversed(values))) == found
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lattice_against_hand_calculation(reverse):
+    # Two rows of four at a 1000 x 2000 nm pitch from (100, 50); (1, 2) sits 7 nm right and (0, 1) 3 nm low
+    units = [Unit("VG", 100 + 1000 * c + (7 if (r, c) == (1, 2) else 0), 50 + 2000 * r - (3 if (r, c) == (0, 1) else 0), "a")
+             for r in range(2) for c in range(4)]
+    if reverse:
+        units.reverse()
+    pitch, origin, offsets = symmetry.lattice(units)
+    assert pitch == (1000, 2000) and origin == (100, 50)
+    assert {site: offset for site, offset in offsets.items() if offset != (0, 0)} == {(1, 2): (7, 0), (0, 1): (0, -3)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lattice_of_one_row(reverse):
+    # Steps of 1000, 1005 and 995 nm between neighbours; the steps over two and three sites settle the pitch
+    units = row_units(["a", "b", "a", "b"], [0, 1000, 2005, 3000])
+    if reverse:
+        units.reverse()
+    pitch, origin, offsets = symmetry.lattice(units)
+    assert pitch == (1000, 0) and origin == (0, 0)
+    assert offsets == {(0, 0): (0, 0), (0, 1): (0, 0), (0, 2): (5, 0), (0, 3): (0, 0)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lattice_tie_still_fails(reverse):
+    # One row step of 1000 nm and one of 995 nm tie, and the smaller is taken. The rule then names
+    # (0, 1) rather than the moved unit at (1, 1), but it fails either way.
+    units = [Unit("VG", 1000 * c - (5 if (r, c) == (1, 1) else 0), 1000.0 * r, "a", (4.0, 2.0)) for r in range(2) for c in range(2)]
+    if reverse:
+        units.reverse()
+    pitch, _, offsets = symmetry.lattice(units)
+    assert pitch == (995, 1000)
+    assert {site: offset for site, offset in offsets.items() if offset != (0, 0)} == {(0, 1): (5, 0)}
+
+
+@pytest.mark.parametrize("shift, fails", [(5, True), (-5, True), (4.999, False), (-4.999, False)])
+def test_pitch_rule_at_the_grid_step(shift, fails):
+    units = [Unit("VG", 1000 * c + (shift if (r, c) == (1, 2) else 0), 1000.0 * r, "a", (4.0, 2.0))
+             for r in range(3) for c in range(4)]
+    report = symmetry.Report("symmetry", "step")
+    symmetry._kind(report, "VG", units, [["a"] * 4] * 3)
+    assert bool(pitch_failures(report)) == fails, report.text()
 
 
 def row_units(groups, xs):

@@ -32,8 +32,8 @@ def _check(args):
 
     status = 0
     for array in _chosen(args):
-        found = extract.extract(f"{args.gds_dir}/{array.name}.gds", array.name)
-        for report in (symmetry.check(found, array.placement(), array.name), ring.check(found, array.name)):
+        found = extract.extract(f"{args.gds_dir}/{array.name}.gds", array.name, array.supply)
+        for report in (symmetry.check(found, array.placement(), array.name), ring.check(found, array.name, array.supply)):
             print(report.text())
             status |= not report.passed
     return status

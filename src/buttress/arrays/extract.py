@@ -1,10 +1,12 @@
 import dataclasses
+import re
 from pathlib import Path
 
 from .. import kit
 from .tiling import DUMMY
 
 MIM_KIND = "MIM"
+NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*!?")
 
 # Conductors from diffusion to the top metal, in the order they stack
 STACK = [(kit.METAL1, kit.VIA1), (kit.METAL2, kit.VIA2), (kit.METAL3, kit.VIA3), (kit.METAL4, kit.VIA4),
@@ -25,6 +27,15 @@ class Unit:
     y: float
     group: str  # lower-case port name, or dummy
     size: tuple = ()  # W and L of a MOS device, width and height of a MIM plate, um
+    device: str = ""  # NMOS, PMOS or MIM
+
+
+@dataclasses.dataclass(frozen=True)
+class Tap:
+    """One merged polygon of ntap or of ptap."""
+    type: str  # ntap or ptap
+    polygon: object  # klayout.db.Polygon
+    net: str  # port name, or "" for an untied tap
 
 
 @dataclasses.dataclass
@@ -35,10 +46,10 @@ class Extraction:
     ports: list  # labelled nets
     supplies: list  # labelled nets that reach a tap
     unit_shapes: object  # klayout.db.Region of gates and MIM plates
-    taps: object  # klayout.db.Region of tap diffusion, merged
-    tap_nets: list  # port name, or "" for an untied tap, for each polygon of taps
+    taps: list  # Tap, ntap first
     nm: float  # nm per database unit
     others: list = dataclasses.field(default_factory=list)  # top cells left out
+    supply: str = None  # the declared supply, if one was given
 
     def describe(self):
         kinds = {}
@@ -46,8 +57,9 @@ class Extraction:
             kinds[unit.kind] = kinds.get(unit.kind, 0) + 1
         found = ", ".join(f"{count} on {kind}" for kind, count in sorted(kinds.items())) or "no unit"
         left_out = f" (other top cells left out: {' '.join(self.others)})" if self.others else ""
+        declared = f"; supply {self.supply}" if self.supply is not None else ""
         return (f"read {self.path}, top cell {self.top}{left_out}: {found}; ports {' '.join(self.ports) or 'none'}; "
-                f"taps on {' '.join(self.supplies) or 'no port'}")
+                f"taps on {' '.join(self.supplies) or 'no port'}{declared}")
 
 
 def _read(path, name=None):
@@ -113,13 +125,16 @@ def _group(reached, where):
     return next(iter(reached)).lower()
 
 
-def extract(path, name=None):
+def extract(path, name=None, supply=None):
     """Devices, nets and taps of an array's GDS, from klayout.db's own connectivity.
 
-    name picks the array's top cell where the file holds more than one.
+    name picks the array's top cell where the file holds more than one. supply is the array's declared
+    supply, which is never a group. Without it, every labelled net that reaches a tap is taken as a supply.
     """
     import klayout.db as db
 
+    if supply is not None and not (isinstance(supply, str) and NET_NAME.fullmatch(supply)):
+        raise ExtractError(f"the supply must be a net name, not {supply!r}")
     layout, top, others = _read(path, name)
     nm = layout.dbu * 1000
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -173,14 +188,18 @@ def extract(path, name=None):
     circuit = l2n.netlist().top_circuit()
     if circuit is None:
         raise ExtractError(f"{path}: klayout.db extracted no circuit")
-    taps = (ntap + ptap).merged()
     ports = sorted({net.name for net in circuit.each_net() if net.name})
     supplies = sorted({net.name for net in circuit.each_net()
                        if net.name and not (l2n.shapes_of_net(net, ntap, True) + l2n.shapes_of_net(net, ptap, True)).is_empty()})
-    tap_nets = []
-    for polygon in taps.each():
-        net = l2n.probe_net(ntap if not (ntap & db.Region(polygon)).is_empty() else ptap, _inner_point(polygon))
-        tap_nets.append(net.name if net is not None and net.name else "")
+    left_out = {supply} if supply is not None else set(supplies)
+
+    # TAPS
+    # ntap and ptap are merged apart, so a ring of the wrong type is never joined to the strips it abuts.
+    taps = []
+    for region, kind in ((ntap, "ntap"), (ptap, "ptap")):
+        for polygon in region.merged().each():
+            net = l2n.probe_net(region, _inner_point(polygon))
+            taps.append(Tap(kind, polygon, net.name if net is not None and net.name else ""))
 
     # MOS UNITS
     devices = list(circuit.each_device())
@@ -195,10 +214,10 @@ def extract(path, name=None):
         gate = device.net_for_terminal("G")
         centre = device.trans.disp
         x, y = round(centre.x / layout.dbu) * nm, round(centre.y / layout.dbu) * nm
-        reached = _reached(device, devices_on, set(supplies))
+        reached = _reached(device, devices_on, left_out)
         units.append(Unit(gate.expanded_name() if gate is not None else "open gate", x, y,
                           _group(reached, f"({x / 1000:g}, {y / 1000:g}) um"),
-                          (round(device.parameter("W"), 4), round(device.parameter("L"), 4))))
+                          (round(device.parameter("W"), 4), round(device.parameter("L"), 4)), device.device_class().name))
 
     # MIM UNITS
     plates = mim.merged()
@@ -206,10 +225,10 @@ def extract(path, name=None):
         net = l2n.probe_net(mim, _inner_point(polygon))
         box = polygon.bbox()
         x, y = box.center().x * nm, box.center().y * nm
-        reached = {net.name} if net is not None and net.name and net.name not in supplies else set()
+        reached = {net.name} if net is not None and net.name and net.name not in left_out else set()
         units.append(Unit(MIM_KIND, x, y, _group(reached, f"({x / 1000:g}, {y / 1000:g}) um"),
-                          (round(box.width() * nm / 1000, 4), round(box.height() * nm / 1000, 4))))
+                          (round(box.width() * nm / 1000, 4), round(box.height() * nm / 1000, 4)), MIM_KIND))
 
     # Flat copies, because deep regions die with the extractor
     shapes = db.Region(list((pgate + ngate + plates).merged().each()))
-    return Extraction(Path(path), top.name, units, ports, supplies, shapes, db.Region(list(taps.each())), tap_nets, nm, others)
+    return Extraction(Path(path), top.name, units, ports, supplies, shapes, taps, nm, others, supply)

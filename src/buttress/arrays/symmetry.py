@@ -1,9 +1,10 @@
 import math
+from collections import Counter
 
 from . import tiling
 from .tiling import DUMMY
 
-GRID = 5  # nm, the kit's layout grid and the centroid tolerance
+GRID = 5  # nm, the kit's layout grid, the centroid tolerance and the pitch tolerance
 SITE_SPREAD = 500  # nm; units closer than this in x or in y share a column or a row
 EXACT = 1e-9
 
@@ -53,12 +54,45 @@ def _index(groups):
     return {value: index for index, group in enumerate(groups) for value in group}
 
 
+def _sites(units):
+    rows, columns = _index(lines([unit.y for unit in units])), _index(lines([unit.x for unit in units]))
+    return [((rows[unit.y], columns[unit.x]), unit) for unit in units]
+
+
+def most_common(values):
+    """The value found most often, the least of them on a tie."""
+    counts = Counter(values)
+    top = max(counts.values())
+    return min(value for value, count in counts.items() if count == top)
+
+
+def lattice(units):
+    """The regular grid that the units' sites lie on, and each unit's offset from its lattice point.
+
+    Returns (pitch_x, pitch_y), (origin_x, origin_y) and {(row, column): (dx, dy)}, all in nm. The pitch is
+    the most common step per site between any two units of a row (or of a column), and the origin the most
+    common start, so one unit off its place moves neither. A grid of one column or one row has a pitch of
+    0 across it.
+    """
+    at = dict(_sites(units))
+    steps_x = [round((other.x - unit.x) / (k - c), 3) for (r, c), unit in at.items()
+               for (q, k), other in at.items() if q == r and k > c]
+    steps_y = [round((other.y - unit.y) / (q - r), 3) for (r, c), unit in at.items()
+               for (q, k), other in at.items() if k == c and q > r]
+    pitch_x = most_common(steps_x) if steps_x else 0.0
+    pitch_y = most_common(steps_y) if steps_y else 0.0
+    origin_x = most_common([round(unit.x - c * pitch_x, 3) for (r, c), unit in at.items()])
+    origin_y = most_common([round(unit.y - r * pitch_y, 3) for (r, c), unit in at.items()])
+    offsets = {(r, c): (round(unit.x - origin_x - c * pitch_x, 3), round(unit.y - origin_y - r * pitch_y, 3))
+               for (r, c), unit in sorted(at.items())}
+    return (pitch_x, pitch_y), (origin_x, origin_y), offsets
+
+
 def pattern(units):
     """The grid of groups that one kind of unit forms, row 0 at the bottom."""
-    rows, columns = _index(lines([unit.y for unit in units])), _index(lines([unit.x for unit in units]))
-    grid = [[None] * (max(columns.values()) + 1) for _ in range(max(rows.values()) + 1)]
-    for unit in units:
-        r, c = rows[unit.y], columns[unit.x]
+    sites = _sites(units)
+    grid = [[None] * (max(c for (_, c), _ in sites) + 1) for _ in range(max(r for (r, _), _ in sites) + 1)]
+    for (r, c), unit in sites:
         if grid[r][c] is not None:
             raise SymmetryError(f"two units share site ({r}, {c}) near ({unit.x / 1000:g}, {unit.y / 1000:g}) um")
         grid[r][c] = unit.group
@@ -163,6 +197,16 @@ def _kind(report, kind, units, declared):
     elif sizes:
         size = next(iter(sizes))
         report.note(f"units on {kind}: every active unit is {size[0]:g} x {size[1]:g} um")
+
+    # PITCH
+    # The moments are taken on site indices, so a unit off its place moves no moment. Its own offset is
+    # held to the layout grid instead.
+    (pitch_x, pitch_y), _, off_lattice = lattice(units)
+    off = [(site, offset) for site, offset in off_lattice.items() if max(abs(offset[0]), abs(offset[1])) >= GRID]
+    report.note(f"units on {kind}: pitch {pitch_x:g} x {pitch_y:g} nm, {len(off)} units {GRID} nm or more off their place")
+    for (r, c), (dx, dy) in off:
+        report.fail(f"units on {kind}: the unit at site ({r}, {c}) is {dx:+g} nm in x and {dy:+g} nm in y off its "
+                    f"place on the {pitch_x:g} x {pitch_y:g} nm pitch, one {GRID} nm layout grid step or more")
 
     # CENTROIDS AND MOMENTS
     offsets = centroid_offsets(units)
