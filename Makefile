@@ -24,9 +24,9 @@ ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all arrays devices size pump check-arrays check-devices check-prediction pictures plots pump-plot test pytest signoff clean
+.PHONY: all arrays devices size pump solution check-arrays check-devices check-prediction pictures plots pump-plot test pytest signoff clean
 
-all: arrays devices size pump
+all: arrays devices size pump solution
 
 ifneq ($(ENVIRONMENT),)
 $(ENVIRONMENT): pyproject.toml
@@ -50,6 +50,13 @@ $(BUILD)/chargepump/chargepump.gds: $(BUILD)/chargepump/chargepump.spice $(BUILD
 
 $(BUILD)/chargepump/chargepump.spice: $(PUMP_TEMPLATE) $(PUMP_SIZES) $(wildcard src/buttress/chargepump/*.py) src/buttress/kit.py | $(ENVIRONMENT)
 	$(PYTHON) -m buttress pump --template $(PUMP_TEMPLATE) --sizes $(PUMP_SIZES) --out $@
+
+# The pump bench's stored operating point at every corner and supply. The bench reads the committed copy
+# in benches/, which signoff holds equal to this one.
+solution: $(BUILD)/chargepump/pump_currents.nodeset
+
+$(BUILD)/chargepump/pump_currents.nodeset: benches/pump_currents.sp signoff/chargepump.limits.toml $(BUILD)/chargepump/chargepump.spice $(BUILD)/arrays/.done $(wildcard src/buttress/chargepump/*.py) src/buttress/devices/spice.py
+	$(PYTHON) -m buttress solution --out $@
 
 # gm/ID tables and the Pelgrom fit, rebuilt only when their settings or code change
 devices: $(BUILD)/devices/.done

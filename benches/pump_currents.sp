@@ -5,6 +5,11 @@ pump_currents: UP and DN output currents of the charge pump over Vctrl, supply c
 .include ../build/arrays/pump_dn_array.spice
 .include ../build/chargepump/chargepump.spice
 
+* STORED OPERATING POINT
+* Each analysis starts from the pump's solved node voltages at its corner and supply, in place of a
+* gmin-stepping search. The file is written by buttress solution and held equal to the build by sign-off.
+.include ../benches/pump_currents.nodeset
+
 * SUPPLY AND BIAS
 * IBIAS is fed from the same VDD, so the supply figure includes the bias
 vdd vdd 0 {vdd}

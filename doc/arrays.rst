@@ -443,11 +443,11 @@ build/signoff/chargepump/faults/.
      - Caught by
    * - dropped_dummy
      - the netlister leaves out one source dummy of pump_up_array
-     - lvs of pump_up_array (the merged dummy is W = 109.65 um in the schematic and 116.1 um in the
+     - lvs of pump_up_array (the merged dummy is W = 110.5 um in the schematic and 117 um in the
        layout)
    * - permuted_tiling
      - the tiling rotates the bottom row of every core by one site
-     - the symmetry check (the centroids of ref and up move 4,520 nm); netlist and layout both follow
+     - the symmetry check (the centroids of ref and up move 4,503 nm); netlist and layout both follow
        the rotated pattern
    * - guard_ring_removed
      - pump_up_array is drawn without the outer strips of its ladder

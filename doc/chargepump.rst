@@ -228,6 +228,30 @@ includes the bias. VCTRL is held by a voltage source through 1 Ohm and swept fro
 
 It also writes its curves to pump_currents.txt in its run folder, which the plot below reads.
 
+Stored operating point
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each of the bench's three analyses (the UP sweep, the DN sweep and the start-voltage operating point)
+begins with a search for its first operating point. From ngspice's own starting guess, Newton
+iteration does not converge on the pump, so every search fell back to gmin stepping, which took about
+three quarters of a run. The bench therefore includes benches/pump_currents.nodeset, whose .nodeset
+lines start every search at the pump's solved node voltages.
+
+``buttress solution`` (``make`` runs it, src/buttress/chargepump/solution.py) solves the bench's first
+point, UP on and VCTRL = 0.8 V, from scratch at every process corner of the limits, at that corner's
+own temperature, and at every supply of the grid (3.0, 3.3 and 3.6 V). It stores the voltages of
+IBIAS and of the bias, source and buffer nets (vcn, vcp, vgp, dno, upo, dummy, tn, tp, a1, a2, b1,
+c1, c2 and x). The switch drive's nets are left out, because they follow the controls and settle in a
+few iterations. The deck picks its supply by vdd and its corner by the kit's sg13g2_hv_pmos_toxo,
+which each corner library sets to its own value (0.96 at ff, 0.98 at sf, 1.0 at tt, 1.02 at fs and
+1.04 at ss). The file is committed as a generated view, and ``signoff run`` holds it equal to the one
+just built ([[rebuilt]]), so a file left stale by a change of the pump, the bench or the limits fails
+the sign-off with the file named. A missing file stops ngspice at its include.
+
+A nodeset only sets where the search starts, so the figures do not change beyond ngspice's
+convergence tolerances. A grid point away from its corner's own temperature starts from the solution
+at that temperature, and some of those still fall back to gmin stepping (below).
+
 Layout
 ------
 
@@ -253,8 +277,8 @@ sized netlist and the compiled arrays, which it places as subcells with their ow
 
 The picture is rendered from the GDS by ``make pictures`` and committed as a generated file.
 
-The figures below come from ``signoff run signoff/chargepump.toml --only drc,lvs,pex`` on the layout
-above.
+The figures below come from the whole ``signoff run signoff/chargepump.toml`` on the layout above,
+after the sizing views were written again from the corrected gm/ID lookup (doc/sizing.rst).
 
 .. list-table::
    :header-rows: 1
@@ -262,28 +286,28 @@ above.
    * - Figure
      - Value
    * - size
-     - 221.1 um by 307.9 um, 68,089 um2, the block ring included
+     - 220.7 um by 308.4 um, 68,067 um2, the block ring included
    * - arrays
-     - pump_up_array 5,139 um2, pump_dn_array 12,191 um2
+     - pump_up_array 5,145 um2, pump_dn_array 12,128 um2
    * - drc, lvs
      - clean; LVS matches 235 devices and the 9 ports
    * - wiring capacitance, whole pump
-     - 3,369 fF
+     - 3,363 fF
    * - VCTRL
      - 188 fF
    * - dummy node
      - 190 fF
 
 The VCTRL and dummy-node figures are the sums of the extracted netlist's wiring capacitors on each
-net. The area is over four times the plan's 15,000 um2 for the pump. The arrays take 17,330 um2 of
+net. The area is over four times the plan's 15,000 um2 for the pump. The arrays take 17,273 um2 of
 it (doc/sizing.rst), and the channels and risers of this first layout much of the rest.
 
 Results
 -------
 
-The locked rows now run on the extracted pump. The extracted figures are from a whole ``signoff run``
-at the commit that first drew the layout, whose channel beside the NMOS gates was then 0.8 um lower,
-and the schematic figures from the run before the layout (same sizing, ``make signoff`` on six cores). The grid is 3.0, 3.3 and 3.6 V by -20, 27 and
+The locked rows run on the extracted pump. The extracted figures are from the same whole ``signoff
+run`` as the layout figures above (on six cores, ``taskset -c 2-7``), and the schematic figures from
+``signoff sim signoff/chargepump.toml pump_currents --schematic`` on the same sizing. The grid is 3.0, 3.3 and 3.6 V by -20, 27 and
 85 C at each of the five process corners (45 points), and the Monte Carlo is 40 fixed-seed samples at
 3.0 and 3.6 V at each corner. The last three rows are our own, from the plan's budgets, and are
 printed only.
@@ -298,9 +322,9 @@ printed only.
      - Schematic, worst
    * - updn_mismatch_max
      - at most 5 %
-     - 0.153 %
+     - 0.154 %
      - ff, 85 C, 3.6 V
-     - 0.153 %
+     - 0.155 %
    * - updn_mismatch_min
      - at least -5 %
      - -0.001 %
@@ -308,38 +332,38 @@ printed only.
      - -0.001 %
    * - updn_mismatch_max_mc
      - mean + 3 sigma at most 5 %
-     - 2.73 %
+     - 2.83 %
      - ff, 3.6 V
-     - 2.79 %
+     - 2.81 %
    * - updn_mismatch_min_mc
      - mean - 3 sigma at least -5 %
-     - -2.30 %
+     - -2.56 %
      - ff, 3.0 V
-     - -2.42 %
+     - -2.43 %
    * - supply_current
      - at most 100 uA
-     - 9.73 uA
+     - 9.74 uA
      - ff, 85 C, 3.6 V
-     - 9.73 uA
+     - 9.74 uA
    * - buffer_offset (own, printed)
      - at most 50 mV
      - 0.023 mV
      - ff, 85 C, 3.6 V
-     - 0.023 mV
+     - 0.024 mV
    * - buffer_offset_mc (own, printed)
      - mean + 3 sigma at most 50 mV
-     - 10.0 mV
+     - 7.1 mV
      - sf, 3.0 V
-     - 9.5 mV
+     - 9.6 mV
    * - pump_current_budget (own, printed)
      - at most 20 uA
-     - 9.73 uA
+     - 9.74 uA
      - ff, 85 C, 3.6 V
-     - 9.73 uA
+     - 9.74 uA
 
 In DC the wiring capacitance does not act, and only the extracted junction areas differ, so the grid
-rows agree within 0.001 % of mismatch (0.1526 % against 0.1532 % at the worst point) and 0.0001 uA of
-supply current. The Monte Carlo rows differ by up to 0.12 %, because the extracted netlist lists the
+rows agree within 0.001 % of mismatch (0.1540 % against 0.1545 % at the worst point) and 0.0001 uA of
+supply current. The Monte Carlo rows differ by up to 0.13 %, because the extracted netlist lists the
 devices in another order, so each sample draws a different set of mismatches.
 
 The systematic mismatch stays within 0.16 % at every corner and grid point, well inside the 1 %
@@ -347,11 +371,12 @@ budget. It is largest at ff, where the DN current rises as VCTRL approaches 2.5 
 switch drain move up) while the UP current stays flat. At 3.0 V and VCTRL = 2.5 V the UP stack keeps
 enough headroom at every corner, so the UP current does not fall.
 
-The Monte Carlo spread sets the margin. The signed mismatch reaches 2.73 % at 3 sigma at ff and
+The Monte Carlo spread sets the margin. The signed mismatch reaches 2.83 % at 3 sigma at ff and
 3.6 V after extraction, against 2 % from the sizing at tt (doc/sizing.rst). The units work in weak inversion (gm/ID
 18.0 for the NMOS units at tt), where gm/ID, and with it the Vth term of the mismatch, grows as the
 temperature falls, so the Monte Carlo at ff and -20 C reads about 40 % above the tt prediction. The
-margin to the 5 % limit is 2.2 % at the worst corner.
+margin to the 5 % limit is 2.2 % at the worst corner. Before the sizing views were written again
+(slightly wider and shorter units, doc/sizing.rst), the same rows read 2.64 % and -2.21 %.
 
 The supply current is 9.7 uA at every point, bias included, against the plan's 12 uA nominal and
 20 uA worst-case budget.
@@ -375,20 +400,95 @@ width, in the array's netlist and its layout alike, so LVS still passes and the 
 simulated. With six units a group, the UP current falls by 50 / 6 = 8.3 %, and the signed mismatch
 must break updn_mismatch_min. Its [[fault]] entry in signoff/chargepump.toml rebuilds the arrays and
 the pump in signoff's copy and names that row, which signoff simulates alone on the clean and on the
-patched copy. In the faults group of a sign-off run of this layout, the patched pump read between
--8.61 % (ss, 85 C, 3.0 V) and -8.45 % (ff, -20 C, 3.6 V) over the 45 grid points, all past -5 %.
+patched copy. In the faults group of the whole sign-off run above, the patched pump read between
+-8.61 % (ss, 85 C, 3.0 V) and -8.45 % over the 45 grid points, all past -5 %.
 
 Run time
 --------
 
-In the CI run on two cores at the commit that first drew the layout (``.ci/run`` on a fresh clone,
-``taskset -c 0,1``), the whole ``make test`` took 1,769 s and ended in SIGNOFF PASS. Its spec group
-took 1,389 s for 45 grid runs and 400 Monte Carlo runs of pump_currents on the extracted pump, and its
-faults group 285 s, most of it the half-width fault, whose row signoff simulates one run at a time.
-Each run takes about 6 s on one core, because the sized arrays hold 188 devices and every sweep
-starts from an operating point that ngspice reaches only by gmin stepping. The pump's sign-off is
-therefore about twice the 10 minutes that the plan budgets for it, and the whole CI run took 33
-minutes.
+Each run of the bench was timed with and without its stored operating point, in one run on the same
+two cores: ``taskset -c 6,7 signoff sim`` of pump_currents on the extracted pump, every one of its 445
+runs (45 grid points and 400 Monte Carlo samples), first with the .nodeset include taken out of the
+deck and then as committed, one after the other on an otherwise idle machine, on the sizing and
+layout of the commit that added the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without
+     - With
+   * - wall time of the 445 runs on two cores
+     - 1,578 s
+     - 582 s
+   * - mean time a run
+     - 7.1 s
+     - 2.6 s
+   * - gmin-stepping searches
+     - 1,335, three in every run
+     - 42, in 30 runs
+
+The bench is 2.71 times faster. The mean without the file is its wall time over the runs on two
+cores, and the mean with it is read from the run folders' file times (2.36 s for the 415 runs that
+needed no search and 5.18 s for the 30 that did). Those 30 are 15 grid points, mostly at ss and fs
+away from their own 85 C (one to three searches each), and 15 Monte Carlo samples (one search each).
+
+A run is still about 2 s and not the 1.5 s that the plan asks for. Four runs of the tt, 27 C and
+3.3 V deck on one idle core spent 0.80 to 0.94 s before the first analysis, reading the kit's model
+libraries and setting up the extracted pump's devices, 0.48 to 0.74 s in each of the two 171-point
+sweeps, and 0.09 to 0.12 s in the start-voltage operating point. Neither the reading nor the sweeps
+depend on where a search starts.
+
+Every printed figure agrees between the two halves. Over all 445 runs mismatch_max_pct and
+mismatch_min_pct differ by at most 9.4e-6 % at the grid points and 2.1e-4 % in the Monte Carlo
+samples, idd_ua, iup_ua and idn_ua by at most 8.1e-7 uA, and vstart_v not at all. buffer_offset_mv is
+the difference of two node voltages, which ngspice converges only to its voltage tolerance, and it
+moved by up to 3.6e-5 mV at the grid points and by 0.037 mV in one Monte Carlo sample (2.906 against
+2.942 mV). The locked rows at tt, side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - mismatch_max_pct without / with
+     - mismatch_min_pct without / with
+     - idd_ua without / with
+   * - -20 C, 3.0 V
+     - 0.030867 / 0.030867
+     - 0.002051 / 0.002051
+     - 9.686595 / 9.686595
+   * - -20 C, 3.3 V
+     - 0.053099 / 0.053099
+     - 0.016424 / 0.016424
+     - 9.721177 / 9.721177
+   * - -20 C, 3.6 V
+     - 0.125100 / 0.125100
+     - 0.068878 / 0.068878
+     - 9.732923 / 9.732923
+   * - 27 C, 3.0 V
+     - 0.027300 / 0.027300
+     - 0.001774 / 0.001774
+     - 9.692969 / 9.692969
+   * - 27 C, 3.3 V
+     - 0.049378 / 0.049378
+     - 0.018121 / 0.018121
+     - 9.722660 / 9.722660
+   * - 27 C, 3.6 V
+     - 0.122511 / 0.122511
+     - 0.075787 / 0.075787
+     - 9.732907 / 9.732907
+   * - 85 C, 3.0 V
+     - 0.026078 / 0.026074
+     - 0.001728 / 0.001728
+     - 9.701849 / 9.701849
+   * - 85 C, 3.3 V
+     - 0.048715 / 0.048710
+     - 0.021133 / 0.021133
+     - 9.724368 / 9.724368
+   * - 85 C, 3.6 V
+     - 0.124417 / 0.124407
+     - 0.085781 / 0.085781
+     - 9.733687 / 9.733687
 
 Limits
 ------

@@ -139,11 +139,28 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The array is budgeted with narrow-strip MIM dummies.
      - Not built yet: the loop filter array and the area stretch row are pending. The symmetry check
        as it stands needs every dummy on the unit grid (Pump arrays, Limits of the checks).
+   * - 13
+     - The pump's DC bench runs 445 times in a sign-off (45 grid points and 400 Monte Carlo
+       samples). Even at 2 s a run these take 7.4 minutes on two cores, and with its other groups
+       the pump's sign-off takes about 14 minutes, against 10 budgeted and with 6 minutes of the CI
+       budget left before any PLL run is timed.
+     - medium
+     - The pump's sign-off is budgeted at 15 minutes on two cores. Each run comes down from gmin
+       stepping to a start from a stored operating point (.nodeset) of its corner and supply, and
+       .ci/run prints each sign-off group's time.
+     - The bench timed with and without its stored operating point in one run on the same two cores
+       (Charge pump, Run time): 1,578 s against 582 s for the 445 runs, 2.71 times faster, with every
+       printed mismatch within 2.1e-4 % and every current within 8.1e-7 uA. A run still takes about
+       2 s, not the 1.5 s aimed at. The stored file is held equal to the build by the [[rebuilt]]
+       entry of signoff/chargepump.toml.
 
 The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of
 the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
 the phase offset, the current budget (70 uA worst case against 100 uA), and the half-width fault,
 which moves the mismatch by about 13 %.
+
+Row 13 comes from a later review of the PLL's blocks and budgets, whose other rows belong to blocks
+not built yet.
 
 Rows 9 to 11 come from a second review of the change from b = 20 to b = 10 (C1 45 pF, C2 5.0 pF,
 R 559 kOhm), which took the lock time over the corners from at most 211 us to at most 141 us in the

@@ -102,6 +102,16 @@ def _pump_plot(args):
     return 0
 
 
+def _solution(args):
+    from .chargepump import solution
+
+    results = solution.solve(args.bench, args.limits, args.runs)
+    sources = f"{args.bench}, the built pump and {args.limits}"
+    path = solution.write(results, solution.process_factors(), args.out, sources)
+    print(f"pump_currents stored operating point: {path}, {len(results)} corners and supplies")
+    return 0
+
+
 def _size(args):
     from .sizing import pump
 
@@ -166,6 +176,12 @@ def main(argv=None):
     pump_plot.add_argument("--out", default="build/chargepump/plot")
     pump_plot.add_argument("--image", default="doc/images/pump_currents.png")
     pump_plot.set_defaults(run=_pump_plot)
+    stored = commands.add_parser("solution", help="solve the pump bench's first point at every corner and supply for its nodeset")
+    stored.add_argument("--bench", default="benches/pump_currents.sp")
+    stored.add_argument("--limits", default="signoff/chargepump.limits.toml")
+    stored.add_argument("--runs", default="build/chargepump/solution")
+    stored.add_argument("--out", default="build/chargepump/pump_currents.nodeset")
+    stored.set_defaults(run=_solution)
     sizing = commands.add_parser("size", help="size the pump from the device data and write its sizing views")
     sizing.add_argument("--targets", default="sizing/pump_targets.toml")
     sizing.add_argument("--devices", default="build/devices")

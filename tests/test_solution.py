@@ -1,0 +1,167 @@
+import re
+
+import pytest
+
+from buttress.chargepump import solution
+from buttress.chargepump.solution import SolutionError
+from buttress.devices import spice
+
+from conftest import CASES, ROOT
+
+BENCH = (ROOT / "benches" / "pump_currents.sp").read_text()
+LIMITS = ROOT / "signoff" / "chargepump.limits.toml"
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}
+
+
+def printed(values):
+    return "\n".join(f"v({node}) = {value:e}" for node, value in values.items())
+
+
+def result(process, vdd, temperature, offset=0.0):
+    return process, vdd, temperature, {node: 0.5 + offset + index * 0.01 for index, node in enumerate(solution.nodes())}
+
+
+# THE BENCH'S FIRST POINT
+
+def test_first_point_of_the_bench():
+    assert solution.first_point(BENCH) == ("vctrl", 0.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\n.end\n", "no .control block"),
+    ("title\n.control\nop\n.endc\n.end\n", "runs no dc sweep"),
+    ("title\n.control\ndc vctrl low 2.5 0.01\n.endc\n.end\n", "not a number"),
+])
+def test_bench_without_a_first_point_fails(text, message):
+    with pytest.raises(SolutionError, match=message):
+        solution.first_point(text)
+
+
+def test_deck_solves_the_first_point_at_the_corner():
+    deck = solution.deck(BENCH, {"name": "ss", "process": "ss", "vdd": 3.0, "temp": 85, "res": "wcs"}, 3.6, ROOT)
+    assert ".lib cornerMOShv.lib mos_ss" in deck and ".temp 85" in deck and ".param vdd=3.6" in deck
+    control = deck[deck.index(".control"):]
+    assert control.splitlines()[:3] == [".control", "alter vctrl dc=0.8", "op"]
+    assert all(f"v({node})" in control for node in solution.nodes())
+    assert "dc vctrl" not in control and "wrdata" not in control
+    assert "pump_currents.nodeset" not in deck
+
+
+# SUPPLIES AND CORNERS
+
+def test_supplies_of_the_limits():
+    assert solution.supplies(LIMITS) == [3.0, 3.3, 3.6]
+
+
+def test_limits_without_a_supply_or_garbled_fail(tmp_path):
+    (tmp_path / "none.toml").write_text('kind = "analog"\n')
+    with pytest.raises(SolutionError, match="no supply"):
+        solution.supplies(tmp_path / "none.toml")
+    with pytest.raises(SolutionError, match="not valid TOML"):
+        solution.supplies(CASES / "garbled.toml")
+    with pytest.raises(SolutionError, match="no such file"):
+        solution.supplies(tmp_path / "absent.toml")
+
+
+def test_process_factors_of_the_kit(kit_env):
+    factors = solution.process_factors()
+    assert factors == {"tt": 1.0, "ss": 1.04, "ff": 0.96, "sf": 0.98, "fs": 1.02}
+
+
+def test_process_factors_read_only_plain_sections(tmp_path):
+    library = tmp_path / "corner.lib"
+    library.write_text(".LIB mos_tt\n  .param sg13g2_hv_pmos_toxo = 1.0\n.ENDL mos_tt\n"
+                       ".LIB mos_tt_mismatch\n  .param sg13g2_hv_pmos_toxo = 7.0\n.ENDL mos_tt_mismatch\n"
+                       ".LIB mos_ss\n  .param sg13g2_hv_pmos_toxo = 1.04\n.ENDL mos_ss\n")
+    assert solution.process_factors(library) == {"tt": 1.0, "ss": 1.04}
+
+
+def test_garbled_or_missing_library_fails(tmp_path):
+    library = tmp_path / "corner.lib"
+    library.write_text(".LIB mos_tt\n  .param sg13g2_hv_pmos_toxo = thick\n.ENDL mos_tt\n")
+    with pytest.raises(SolutionError, match="garbled"):
+        solution.process_factors(library)
+    with pytest.raises(SolutionError, match="no such file"):
+        solution.process_factors(tmp_path / "absent.lib")
+
+
+# NGSPICE OUTPUT
+
+def test_voltages_are_read():
+    values = {node: 0.1 * (index + 1) for index, node in enumerate(solution.nodes())}
+    assert solution.voltages("Doing analysis\n" + printed(values)) == pytest.approx(values)
+
+
+def test_missing_or_garbled_voltage_fails():
+    values = {node: 1.0 for node in solution.nodes()}
+    del values["xdut.x"]
+    with pytest.raises(SolutionError, match="no voltage of xdut.x"):
+        solution.voltages(printed(values))
+    with pytest.raises(SolutionError, match="garbled"):
+        solution.voltages("v(xdut.vcn) = 1.2.3")
+
+
+# THE NODESET FILE
+
+def test_choice_against_hand_expression():
+    assert solution._choice("vdd", [3.15, 3.45], ["a", "b", "c"]) == "(vdd < 3.15 ? a : vdd < 3.45 ? b : c)"
+    assert solution._bounds([3.0, 3.3, 3.6]) == pytest.approx([3.15, 3.45])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corners_sorted_by_their_factor(tmp_path, order):
+    results = [result("ss", 3.0, 85, 0.2), result("ff", 3.0, -20, 0.1)][::order]
+    path = solution.write(results, {"ss": 1.04, "ff": 0.96}, tmp_path / "stored.nodeset", "cases")
+    line = next(line for line in path.read_text().splitlines() if line.startswith(".nodeset v(ibias)"))
+    assert line == ".nodeset v(ibias)={solution_process < 1 ? (0.6000) : (0.7000)}"
+
+
+def test_file_names_its_generator_and_corners(tmp_path):
+    results = [result("tt", vdd, 27) for vdd in (3.0, 3.6)]
+    text = solution.write(results, {"tt": 1.0}, tmp_path / "stored.nodeset", "benches/pump_currents.sp").read_text()
+    assert text.startswith("* pump_currents stored operating point: generated by buttress solution from "
+                           "benches/pump_currents.sp, do not edit")
+    assert "* tt: sg13g2_hv_pmos_toxo = 1, 27 C, supplies 3, 3.6 V" in text
+    assert ".param solution_process = {sg13g2_hv_pmos_toxo}" in text
+    assert len(re.findall(r"^\.nodeset ", text, re.MULTILINE)) == len(solution.nodes())
+
+
+def test_missing_solution_fails(tmp_path):
+    results = [result("tt", 3.0, 27), result("tt", 3.6, 27), result("ss", 3.0, 85)]
+    with pytest.raises(SolutionError, match=r"no solution for \[\('ss', 3.6\)\]"):
+        solution.write(results, {"tt": 1.0, "ss": 1.04}, tmp_path / "stored.nodeset", "cases")
+
+
+def test_corners_the_kit_cannot_tell_apart_fail(tmp_path):
+    results = [result("sf", 3.0, -20), result("fs", 3.0, 85)]
+    with pytest.raises(SolutionError, match="does not tell the corners"):
+        solution.write(results, {"sf": 1.0, "fs": 1.0}, tmp_path / "stored.nodeset", "cases")
+    with pytest.raises(SolutionError, match="sets no sg13g2_hv_pmos_toxo for \\['fs'\\]"):
+        solution.write(results, {"sf": 1.0}, tmp_path / "stored.nodeset", "cases")
+
+
+@pytest.mark.parametrize("factor, vdd, expected", [
+    (0.96, 3.0, 0.6000), (0.96, 3.6, 0.6100), (1.04, 3.0, 0.7000), (1.04, 3.6, 0.7100), (1.04, 3.3, 0.7100)])
+def test_ngspice_picks_the_stored_value(kit_env, tmp_path, factor, vdd, expected):
+    # The same selection, read by ngspice as a source value, against the value written for that corner and supply
+    results = [result("ff", 3.0, -20, 0.1), result("ff", 3.6, -20, 0.11), result("ss", 3.0, 85, 0.2),
+               result("ss", 3.6, 85, 0.21)]
+    text = solution.write(results, {"ff": 0.96, "ss": 1.04}, tmp_path / "stored.nodeset", "cases").read_text()
+    selection = re.search(r"^\.nodeset v\(ibias\)=(\{.*\})$", text, re.MULTILINE).group(1)
+    deck = "\n".join(["selection", f".param sg13g2_hv_pmos_toxo={factor}", f".param vdd={vdd}",
+                      text.split("\n\n")[1].splitlines()[0], f"vsel out 0 {selection}", "rload out 0 1k",
+                      ".control", "op", "print v(out)", ".endc", ".end"]) + "\n"
+    output = spice.run(deck, tmp_path / "run", "selection")
+    assert float(re.search(r"v\(out\) = (\S+)", output).group(1)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_missing_stored_file_stops_the_bench(kit_env, tmp_path):
+    deck = "\n".join(["missing", ".include " + str(tmp_path / "absent.nodeset"), "v1 a 0 1", "r1 a 0 1k",
+                      ".control", "op", ".endc", ".end"]) + "\n"
+    with pytest.raises(spice.SpiceError, match="absent.nodeset"):
+        spice.run(deck, tmp_path / "run", "missing")
+
+
+def test_bench_includes_the_committed_file():
+    assert ".include ../benches/pump_currents.nodeset" in BENCH
+    assert (ROOT / "benches" / "pump_currents.nodeset").is_file()

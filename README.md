@@ -9,7 +9,7 @@ every block.
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, and the charge pump's sized netlist and layout from source into build/ |
+| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, the charge pump's sized netlist and layout, and the pump testbench's stored operating point from source into build/ |
 | `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, then `signoff run` on every configuration in signoff/ |
 
 `make check-arrays`, `make check-devices` and `make check-prediction` run those checks alone. `make pictures` renders the
@@ -45,7 +45,7 @@ and prints signoff/pending.
 |---|---|
 | src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), the pump's sizing and prediction check, array compiler and netlister, the pump's netlist writer and layout |
 | cells/ | hand-written SPICE of own cells, such as the charge pump's template |
-| benches/ | ngspice testbenches named in the sign-off configurations |
+| benches/ | ngspice testbenches named in the sign-off configurations, and the pump testbench's stored operating point (pump_currents.nodeset, written by `buttress solution`) |
 | sizing/ | design targets and settings (the device sweeps, the pump's targets, the locked accuracy bound) and the sizing views that `buttress size` writes (pump_arrays.toml, chargepump.toml, predictions.toml) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design notes (device data, the pump's sizing, the arrays and their checks, the charge pump) and the design review |
