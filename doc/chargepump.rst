@@ -250,7 +250,8 @@ the sign-off with the file named. A missing file stops ngspice at its include.
 
 A nodeset only sets where the search starts, so the figures do not change beyond ngspice's
 convergence tolerances. A grid point away from its corner's own temperature starts from the solution
-at that temperature, and some of those still fall back to gmin stepping (below).
+at the corner's temperature. Thirty of the 445 runs still fall back to gmin stepping in one or more
+analyses (Run time).
 
 Layout
 ------
@@ -409,8 +410,8 @@ Run time
 Each run of the bench was timed with and without its stored operating point, in one run on the same
 two cores: ``taskset -c 6,7 signoff sim`` of pump_currents on the extracted pump, every one of its 445
 runs (45 grid points and 400 Monte Carlo samples), first with the .nodeset include taken out of the
-deck and then as committed, one after the other on an otherwise idle machine, on the sizing and
-layout of the commit that added the file.
+deck and then as committed, one after the other, on the sizing and layout of the commit that added
+the file. Other work ran on the machine's six other cores meanwhile.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +439,18 @@ A run is still about 2 s and not the 1.5 s that the plan asks for. Four runs of 
 libraries and setting up the extracted pump's devices, 0.48 to 0.74 s in each of the two 171-point
 sweeps, and 0.09 to 0.12 s in the start-voltage operating point. Neither the reading nor the sweeps
 depend on where a search starts.
+
+Of the 30 runs that still search, the 17 at their corner's own temperature (15 Monte Carlo samples,
+fs at 85 C and 3.0 V, and tt at 27 C and 3.0 V) search once, in the start-voltage operating point,
+whose VCTRL sits near VDD / 2 and not at the stored 0.8 V. Of the other 13, ss and fs at 27 C and tt
+at -20 C and 3.0 V search in the DN sweep, and ss and fs at -20 C in all three analyses. These counts
+are from the CI run below, whose runs searched at the same points as the timing above.
+
+The CI run on a fresh clone at the commit that added the file (``.ci/run`` with ``taskset -c 0,1``)
+took 1,321 s in all. Its pump sign-off took 963 s: 721 s for the spec group, 190 s for the faults
+and 52 s for drc, lvs, pex, lock and rebuilt. That is 16 minutes against the 15 that the plan budgets
+for the pump on two cores. Its runs took 3.1 s on average, against 2.6 s on cores 6 and 7 in the
+timing above.
 
 Every printed figure agrees between the two halves. Over all 445 runs mismatch_max_pct and
 mismatch_min_pct differ by at most 9.4e-6 % at the grid points and 2.1e-4 % in the Monte Carlo

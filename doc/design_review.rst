@@ -152,7 +152,8 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        (Charge pump, Run time): 1,578 s against 582 s for the 445 runs, 2.71 times faster, with every
        printed mismatch within 2.1e-4 % and every current within 8.1e-7 uA. A run still takes about
        2 s, not the 1.5 s aimed at. The stored file is held equal to the build by the [[rebuilt]]
-       entry of signoff/chargepump.toml.
+       entry of signoff/chargepump.toml. The group times printed by .ci/run put the pump's whole
+       sign-off at 963 s on two cores, 16 minutes against the 15 budgeted (Charge pump, Run time).
 
 The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of
 the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
