@@ -137,8 +137,7 @@ class Table:
         # ln ID by cubic Hermite, whose slope at each grid point is the model's own gm/ID. gm is taken
         # from the same curve's slope, so a lookup by gm/ID returns exactly the gm/ID asked for.
         y0, y1, m0, m1 = _hermite(curves, k, self.vgs)
-        h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
-        point["id"] = float(np.exp(h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1))
+        point["id"] = float(np.exp(_hermite_value(y0, y1, m0, m1, t)))
         slope = (6 * t**2 - 6 * t) * (y0 - y1) + (3 * t**2 - 4 * t + 1) * m0 + (3 * t**2 - 2 * t) * m1
         point["gm"] = float(slope / step * point["id"])
         ratio = curves["gds"] / curves["id"]
@@ -156,6 +155,10 @@ def _hermite(curves, k, vgs):
     return y0, y1, m0, m1
 
 
+def _hermite_value(y0, y1, m0, m1, t):
+    return (2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * m0 + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * m1
+
+
 def _value_root(y0, y1, m0, m1, target, steps=60):
     """Fraction of the interval where the Hermite curve of ln ID reaches target, which lies from y0 to y1.
 
@@ -164,8 +167,7 @@ def _value_root(y0, y1, m0, m1, target, steps=60):
     low, high = 0.0, 1.0
     for _ in range(steps):
         t = (low + high) / 2
-        value = (2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * m0 + (-2 * t**3 + 3 * t**2) * y1 + (t**3 - t**2) * m1
-        if value < target:
+        if _hermite_value(y0, y1, m0, m1, t) < target:
             low = t
         else:
             high = t
