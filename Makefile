@@ -24,7 +24,7 @@ ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all arrays devices size pump solution check-arrays check-devices check-prediction pictures plots pump-plot test pytest signoff clean
+.PHONY: all arrays devices size pump solution check-arrays check-devices check-prediction pictures plots pump-plot pump-loop test pytest signoff clean
 
 all: arrays devices size pump solution
 
@@ -42,8 +42,13 @@ $(BUILD)/arrays/.done: $(ARRAY_SPEC) $(SOURCES) | $(ENVIRONMENT)
 	$(PYTHON) -m buttress arrays $(ARRAY_SPEC) --out $(BUILD)/arrays
 	touch $@
 
-# The pump's sized netlist, every size a plain number, and its layout around the compiled arrays
-pump: $(BUILD)/chargepump/chargepump.spice $(BUILD)/chargepump/chargepump.gds
+# The pump's sized netlist, every size a plain number, its layout around the compiled arrays, and the
+# netlist that the sign-off simulates: Magic's extraction with the parallel devices merged
+pump: $(BUILD)/chargepump/chargepump.spice $(BUILD)/chargepump/chargepump.gds $(BUILD)/chargepump/chargepump_merged.spice
+
+$(BUILD)/chargepump/chargepump_merged.spice: $(BUILD)/chargepump/chargepump.gds $(BUILD)/chargepump/chargepump.spice src/buttress/chargepump/merge.py
+	signoff extract signoff/chargepump.toml chargepump -D simulated= --out $(BUILD)/chargepump/extraction --to $(BUILD)/chargepump/magic
+	$(PYTHON) -m buttress merge $(BUILD)/chargepump/magic/chargepump.spice --out $@
 
 $(BUILD)/chargepump/chargepump.gds: $(BUILD)/chargepump/chargepump.spice $(BUILD)/arrays/.done $(wildcard src/buttress/chargepump/*.py)
 	$(PYTHON) -m buttress pump-layout --netlist $< --arrays $(BUILD)/arrays --out $@
@@ -98,10 +103,14 @@ plots: devices
 pump-plot: arrays pump
 	$(PYTHON) -m buttress pump-plot --out $(BUILD)/chargepump/plot --image doc/images/pump_currents.png
 
+# Committed table doc/pump_loop.rst, the dummy-node buffer's loop gain at every corner and five VCTRL
+pump-loop: arrays pump
+	$(PYTHON) -m buttress pump-loop --out $(BUILD)/chargepump/loop --table doc/pump_loop.rst
+
 test: pytest check-arrays check-devices check-prediction signoff
 
-# Some tests read the built gm/ID tables
-pytest: devices
+# Some tests read the built gm/ID tables and the pump's extraction
+pytest: devices pump
 	$(PYTHON) -m pytest -q
 
 signoff: all

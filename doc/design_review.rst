@@ -154,6 +154,56 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        2 s, not the 1.5 s aimed at. The stored file is held equal to the build by the [[rebuilt]]
        entry of signoff/chargepump.toml. The group times printed by .ci/run put the pump's whole
        sign-off at 963 s on two cores, 16 minutes against the 15 budgeted (Charge pump, Run time).
+   * - 16
+     - With VCTRL at 1.0 V the extracted buffer of the first layout oscillated at about 850 kHz with
+       1.5 V peak to peak on the dummy node at every corner, and at tt also at 1.2 and 1.3 V. A 1 fC
+       kick with the controls still started it at tt and ss. The Miller capacitance was an NMOS gate
+       between the dummy node and the first stage's output, which loses its channel below about
+       1.2 V on the dummy node.
+     - high
+     - The Miller capacitance is a MIM (0.73 pF) behind a 40 kOhm rppd that moves the right-half-plane
+       zero, the summing mirror is short (4.2 um by 4 um), and the buffer's currents are raised
+       (input tails 0.5 uA, folding sources 0.8 uA, output source 3.0 uA).
+     - The buffer_ringing and buffer_decay rows of signoff/chargepump.toml, on the extracted pump at
+       every corner, VCTRL 0.8 to 2.5 V and kicks of 10 and 50 fC (benches/pump_stability.sp): ring
+       ratio at most 0.07 and decay at most 0.33 us, against 0.3 and 2 us. The phase-margin table of
+       the schematic, 84 to 88 deg (Charge pump, Stability). tests/test_pump_stability.py checks the
+       bench on stand-ins, a sustained oscillation among them.
+   * - 17
+     - The extracted pump of the first layout put 7.6 to 12.1 fC into the filter each period in lock
+       (the schematic 0.04 fC), an offset of -3.8 to -6.1 ns. The switch drives' wiring slowed their
+       edges to about 2.5 ns, the source nodes swung by up to 130 mV while both switches of a side
+       were part off, and VCTRL, the dummy node and the source nodes ran beside switching nets.
+     - high
+     - The switch drives are four times wider. Every channel and the riser bank hold the switching
+       nets on one side, VCTRL on the other and the quiet nets between, with a VDD and a VSS track
+       between the groups. The source nodes rise on the left beside the steering pairs. The buffer
+       is faster and holds the dummy node within 4.5 mV through a pulse.
+     - The switching_offset row (within plus and minus 2.5 ns) on the extracted pump at every corner
+       and VCTRL of 1.0, 1.65 and 2.3 V (benches/pump_switching.sp): within 0.46 ns. The stretch rows
+       switching_offset_goal (1 ns) and switching_offset_mc. tests/test_pump_switching.py checks the
+       charge, its sign and the settling figures on stand-ins, and tests/test_pump_layout.py holds the
+       built layout's track and riser order.
+   * - 18
+     - The first layout's ripple was 7.7 to 12.8 mV peak to peak, mostly a dip during the pulse from
+       11 fF between UPB and VCTRL, past the 10 mV limit at six of ten points. The UPB and VCTRL
+       risers were neighbours, because the risers were in the order of their names.
+     - medium
+     - As row 17. VCTRL now couples 1.8 fF to the dummy node, 1.1 fF to upo and no more than 3.4 fF
+       to any switching net (enb).
+     - The switching_ripple row (at most 5 mV) and the stretch row switching_ripple_goal (2 mV) on the
+       extracted pump: at most 1.08 mV. The ripple against the charge over C2, by hand, in Charge
+       pump, Switching.
+   * - 19
+     - UP took 88 ns to stop after its control fell, through a 0.3 uA tail while the buffer
+       recovered.
+     - low
+     - Follows from rows 16 and 17. With VCTRL held, a source current's step into the dummy node
+       still moves that node by up to 40 mV, and the input pair's gates couple its movement into
+       VCTRL. A 0.49 pF MIM on the dummy node slows the movement and keeps the turn-on within 3.1 ns.
+     - The turn_on row (at most 5 ns) and the stretch row turn_off (5 ns) on the extracted pump:
+       turn-on at most 3.04 ns and turn-off at most 2.35 ns. tests/test_pump_switching.py checks both
+       figures on stand-ins with known delays and tails.
 
 The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of
 the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
@@ -162,6 +212,11 @@ which moves the mismatch by about 13 %.
 
 Row 13 comes from a later review of the PLL's blocks and budgets, whose other rows belong to blocks
 not built yet.
+
+Rows 16 to 19 come from a transient study of the pump's first layout, driven as the PFD drives it in
+lock. No reviewer of the plan found them, and the table keeps them because each has its test. The
+figures in their fixes and coverage come from the whole ``signoff run signoff/chargepump.toml`` and
+the loop-gain study of Charge pump, Switching and Stability.
 
 Rows 9 to 11 come from a second review of the change from b = 20 to b = 10 (C1 45 pF, C2 5.0 pF,
 R 559 kOhm), which took the lock time over the corners from at most 211 us to at most 141 us in the

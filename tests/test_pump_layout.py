@@ -6,7 +6,7 @@ from buttress.arrays import netlist as array_netlist
 from buttress.arrays import spec
 from buttress.chargepump import layout, netlist
 from buttress.chargepump.layout import Channel, Instance, LayoutError
-from buttress.kit import METAL3, METAL3_TEXT
+from buttress.kit import METAL3, METAL3_TEXT, MIM, TOPVIA1
 
 from conftest import ROOT
 
@@ -48,11 +48,12 @@ def test_netlist_copies_and_dummies(built):
     folder, _ = built
     instances = layout.read_netlist(folder / "chargepump.spice")
     names = [i.name for i in instances]
-    assert "XMPO_0" in names and "XMPO_4" in names and "XMPO_5" not in names   # m = 5
-    assert sum(i.model == "rppd" for i in instances) == 2
+    assert "XMPO_0" in names and "XMPO_5" in names and "XMPO_6" not in names   # m = 6
+    assert sum(i.model == "rppd" for i in instances) == 3
+    assert [i.name for i in instances if i.model == "cap_cmim"] == ["XCC", "XCD"]
     ordered = layout.arrange([i for i in instances if i.model == "sg13_hv_nmos"], "VSS")
     pair = [i.name for i in ordered[:4]]
-    assert pair == ["XDUMMY_MN1_left", "XMN1", "XMN2", "XDUMMY_MN1_right"]
+    assert pair == ["XDUMMY_MSD1_left", "XMSD1", "XMSD2", "XDUMMY_MSD1_right"]
     assert ordered[0].nets == ["VSS"] * 4 and (ordered[0].w, ordered[0].l) == (ordered[1].w, ordered[1].l)
 
 
@@ -119,3 +120,65 @@ def test_channel_wider_than_its_room_fails(tracks, fits):
     else:
         with pytest.raises(LayoutError, match="channel test needs"):
             channel.check()
+
+
+QUIET = {"VCTRL", "dummy", "upo", "dno", "x", "xc", "vgp", "vcp", "vcn", "IBIAS", "a1", "a2", "b1", "c1", "c2"}
+
+
+def neighbours(order):
+    return list(zip(order, order[1:]))
+
+
+def test_built_tracks_keep_switching_nets_away_from_quiet_ones(built):
+    _, figures = built
+    for name, order in figures["tracks"].items():
+        for pair in neighbours(order):
+            assert not (set(pair) & layout.SWITCHING and set(pair) & QUIET), (name, pair)
+            if "VCTRL" in pair:
+                assert set(pair) - {"VCTRL"} <= set(layout.SUPPLIES), (name, pair)
+    for pair in neighbours(figures["risers"]):
+        assert not (set(pair) & layout.SWITCHING and set(pair) & QUIET), pair
+        if "VCTRL" in pair:
+            assert set(pair) - {"VCTRL"} <= set(layout.SUPPLIES), pair
+
+
+@pytest.mark.parametrize("order, expected", [
+    (["dummy", "UPB", "VCTRL", "upo"], ["UPB", "VDD", "dummy", "upo", "VSS", "VCTRL"]),
+    (["VCTRL", "upo", "UPB", "dummy"], ["UPB", "VDD", "upo", "dummy", "VSS", "VCTRL"]),
+    (["upon", "VCTRL"], ["upon", "VDD", "VCTRL"]),
+    (["VCTRL", "upon"], ["upon", "VDD", "VCTRL"]),
+    (["dummy", "VCTRL"], ["dummy", "VSS", "VCTRL"]),
+    (["upon", "dnon", "enb"], ["upon", "dnon", "enb"]),
+    (["vgp", "VDD", "upo"], ["vgp", "VDD", "upo"]),
+    (["VSS", "upon", "vgp"], ["upon", "VDD", "VSS", "vgp"]),
+])
+def test_shield_tracks(order, expected):
+    assert layout.shielded(order) == expected
+    assert layout.channel_height(order) == 2 * layout.CHANNEL_MARGIN + (len(expected) - 1) * layout.TRACK_PITCH
+
+
+def test_channel_orders_its_stubs_with_shields():
+    channel = Channel("test")
+    channel.y0 = 0
+    for net, x in (("VCTRL", 100), ("UPB", 200), ("dummy", 300)):
+        channel.add(net, x, 0)
+    assert channel.nets() == ["UPB", "VDD", "dummy", "VSS", "VCTRL"]
+    assert channel.shields() == ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("nets", [["UPB", "VCTRL", "VDD", "a1", "VSS", "upon"], ["upon", "VSS", "a1", "VDD", "VCTRL", "UPB"]])
+def test_riser_order(nets):
+    assert layout.riser_order(nets) == ["a1", "VSS", "VCTRL", "VDD", "UPB", "upon"]
+
+
+def test_top_plate_vias_lie_outside_the_mim(built):
+    _, figures = built
+    library = gdstk.read_gds(str(figures["gds"]))
+    (top,) = library.top_level()
+    flat = top.copy("flat").flatten()
+    mim = [p for p in flat.polygons if (p.layer, p.datatype) == MIM]
+    top_vias = [p for p in flat.polygons if (p.layer, p.datatype) == TOPVIA1]
+    assert len(mim) == 2
+    assert len(top_vias) == 2   # one for each top plate, outside its MIM (MIM.d)
+    for via in top_vias:
+        assert not any(plate.contain_any(*via.points) for plate in mim)

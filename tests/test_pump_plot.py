@@ -10,13 +10,15 @@ CURVES = " v-sweep         up_current      idn             mismatch\n 8.0e-01 2.
 
 
 def test_deck_takes_the_corner_and_the_built_netlists():
-    deck = plot.deck(BENCH, {"name": "ss", "process": "ss", "vdd": 3.0, "temp": 85, "res": "wcs"}, ROOT)
+    deck = plot.deck(BENCH, {"name": "ss", "process": "ss", "vdd": 3.0, "temp": 85, "res": "wcs", "cap": "bcs"}, ROOT)
     assert ".lib cornerMOShv.lib mos_ss" in deck
     assert ".lib cornerRES.lib res_wcs" in deck
+    assert ".lib cornerCAP.lib cap_bcs" in deck
     assert ".temp 85" in deck and ".param vdd=3.0" in deck
     assert f".include {ROOT}/build/chargepump/chargepump.spice" in deck
     typical = plot.deck(BENCH, {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}, ROOT)
     assert ".lib cornerRES.lib res_typ" in typical
+    assert ".lib cornerCAP.lib cap_typ" in typical
 
 
 def test_deck_without_a_supply_parameter_fails():

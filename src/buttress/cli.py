@@ -102,6 +102,19 @@ def _pump_plot(args):
     return 0
 
 
+def _pump_loop(args):
+    from .chargepump import loop
+
+    results = loop.run(args.bench, args.limits, args.netlist, args.out, args.open)
+    for name in dict.fromkeys(name for name, _, _ in results):
+        margins = [values["phase_margin_deg"] for corner, _, values in results if corner == name]
+        print(f"{name}: phase margin {min(margins):.1f} to {max(margins):.1f} deg")
+    name, vctrl, values = loop.least(results)
+    print(f"least phase margin {values['phase_margin_deg']:.1f} deg at {name}, VCTRL = {vctrl:g} V")
+    print(f"table {loop.table(results, args.table, args.netlist, args.bench)}")
+    return 0
+
+
 def _solution(args):
     from .chargepump import solution
 
@@ -109,6 +122,14 @@ def _solution(args):
     sources = f"{args.bench}, the built pump and {args.limits}"
     path = solution.write(results, solution.process_factors(), args.out, sources)
     print(f"pump_currents stored operating point: {path}, {len(results)} corners and supplies")
+    return 0
+
+
+def _merge(args):
+    from .chargepump import merge
+
+    path, devices, instances = merge.write(args.extracted, args.out)
+    print(f"merged netlist: {path}, {devices} MOS devices in {instances} instances")
     return 0
 
 
@@ -176,6 +197,18 @@ def main(argv=None):
     pump_plot.add_argument("--out", default="build/chargepump/plot")
     pump_plot.add_argument("--image", default="doc/images/pump_currents.png")
     pump_plot.set_defaults(run=_pump_plot)
+    pump_loop = commands.add_parser("pump-loop", help="phase margin of the pump's dummy-node buffer at every corner and VCTRL")
+    pump_loop.add_argument("--bench", default="benches/pump_loop.sp")
+    pump_loop.add_argument("--limits", default="signoff/chargepump.limits.toml")
+    pump_loop.add_argument("--netlist", default="build/chargepump/chargepump.spice")
+    pump_loop.add_argument("--open", default="build/chargepump/loop/chargepump_open.spice")
+    pump_loop.add_argument("--out", default="build/chargepump/loop")
+    pump_loop.add_argument("--table", default="doc/pump_loop.rst")
+    pump_loop.set_defaults(run=_pump_loop)
+    merged = commands.add_parser("merge", help="merge the parallel MOS devices of an extracted netlist")
+    merged.add_argument("extracted", nargs="?", default="build/chargepump/magic/chargepump.spice")
+    merged.add_argument("--out", default="build/chargepump/chargepump_merged.spice")
+    merged.set_defaults(run=_merge)
     stored = commands.add_parser("solution", help="solve the pump bench's first point at every corner and supply for its nodeset")
     stored.add_argument("--bench", default="benches/pump_currents.sp")
     stored.add_argument("--limits", default="signoff/chargepump.limits.toml")

@@ -7,8 +7,8 @@ import gdstk
 from .. import kit
 from ..arrays.layout import (CONT_BOTTOM, CONT_SIZE, CONT_SPACE, GRID, POLY_PAD, POLY_PAD_HEIGHT, TAP, VIA_METAL,
                              WELL_MARGIN, LayoutError, _Kit, _rect, _um, _via, place_ring)
-from ..kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, NWELL, PSD, THICKGATEOX,
-                   VIA1, VIA2)
+from ..kit import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, MIM, NWELL, PSD,
+                   THICKGATEOX, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 # Distances in nm on the kit's 5 nm grid
 DEVICE_GAP = 1200  # Activ to Activ inside a row
@@ -23,8 +23,27 @@ RISER_WIDTH = 400
 BLOCK_GAP = 3000  # between a channel and the row, array or resistors beside it
 BLOCK_RING_GAP = 4000  # from everything inside to the block's substrate tie ring
 VIA_STEP = 450  # from a Via1 to the Via2 of the same stack
+CAPACITOR_GAP = 4000  # from the resistors to the MIM's Metal5 plate
+PLATE_MARGIN = 600  # Metal5 beyond the MIM (MIM.c)
+TOP_VIA = 420  # TopVia1 (TV1.a)
+TOP_TAB = 1640  # TopMetal1 tab width (TM1.a), which holds TopVia1 with 0.42 um around it (TV1.d)
+ISLAND = 620  # Metal5 under TopVia1, 0.1 um around it (TV1.c)
+ISLAND_TO_PLATE = 300  # Metal5 island to the bottom plate, more than Mn.b
+METAL4_PAD = 400  # square, for Mn.d's least area
 PORTS = ("UP", "UPB", "DN", "DNB", "IBIAS", "VCTRL", "EN", "VDD", "VSS")
 ARRAYS = ("pump_up_array", "pump_dn_array")
+
+# Nets that swing rail to rail sit on one side of every channel, VCTRL on the other, and the quiet nets
+# between them, with a VDD track between the switching and the quiet tracks and a VSS track between
+# the quiet ones and VCTRL. The risers follow the same order, so VCTRL runs beside supplies only.
+SWITCHING = frozenset({"UP", "UPB", "DN", "DNB", "EN", "enb", "upon", "upoff", "dnon", "dnoff", "ua", "ub", "da", "db"})
+CONTROL = "VCTRL"
+SUPPLIES = ("VDD", "VSS")
+
+# The source nodes rise on the left, beside the arrays' straps and the steering pairs, because their
+# wiring capacitance times the buffer's offset is charge into VCTRL at every pulse
+LEFT_RISERS = ("upo", "dno")
+LEFT_RISER_GAP = 1500  # from the rows' and arrays' left edge to the first left riser
 
 
 class Instance:
@@ -43,7 +62,8 @@ def read_netlist(path):
             continue
         words = line.split()
         values = dict(re.findall(r"(\w+)=([0-9.]+)u?", line))
-        model = next((word for word in words if word in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", *ARRAYS)), None)
+        model = next((word for word in words if word in ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", *ARRAYS)),
+                     None)
         if model is None:
             raise LayoutError(f"{path}: no known model in {line!r}")
         nets = words[1:words.index(model)]
@@ -60,8 +80,9 @@ def read_netlist(path):
 
 
 # Matched pairs outside the arrays get a dummy of their own size on each side, all terminals on the
-# supply, and sit side by side. Other members of a symmetric pair sit together without dummies.
-MATCHED = (("XMN1", "XMN2"), ("XMP1", "XMP2"), ("XMSD1", "XMSD2"), ("XMSU1", "XMSU2"))
+# supply, and sit side by side. Other members of a symmetric pair sit together without dummies. The
+# steering pairs come first, at the rows' left ends, near the arrays' output straps.
+MATCHED = (("XMSD1", "XMSD2"), ("XMSU1", "XMSU2"), ("XMN1", "XMN2"), ("XMP1", "XMP2"))
 TOGETHER = (("XMT1", "XMT2"), ("XMC1", "XMC2"), ("XMD1", "XMD2"), ("XMM1", "XMM2"))
 
 
@@ -106,10 +127,13 @@ class Channel:
         for net, _, _ in sorted(self.stubs, key=lambda stub: stub[1]):
             if net not in order:
                 order.append(net)
-        return order
+        return shielded(order)
+
+    def shields(self):
+        return shields(net for net, _, _ in self.stubs)
 
     def height(self):
-        return 2 * CHANNEL_MARGIN + max(len(self.nets()) - 1, 0) * TRACK_PITCH
+        return channel_height(self.nets())
 
     def check(self):
         if self.reserved is not None and self.height() > self.reserved:
@@ -118,6 +142,43 @@ class Channel:
 
     def track_y(self, net):
         return self.y0 + CHANNEL_MARGIN + self.nets().index(net) * TRACK_PITCH
+
+
+def shields(nets):
+    """The supply tracks that a channel of these nets adds between its groups of tracks."""
+    nets = set(nets)
+    switching = nets & SWITCHING
+    quiet = nets - SWITCHING - {CONTROL} - set(SUPPLIES)
+    needed = []
+    if switching and (quiet or CONTROL in nets):
+        needed.append("VDD")
+    if CONTROL in nets and quiet:
+        needed.append("VSS")
+    return needed
+
+
+def shielded(order):
+    """Switching tracks, quiet tracks and VCTRL, in that order across the channel, with the shields between
+    them. Inside a group the tracks keep the order given."""
+    needed = shields(order)
+    switching = [net for net in order if net in SWITCHING]
+    quiet = [net for net in order if net not in SWITCHING and net != CONTROL and net not in needed]
+    control = [CONTROL] if CONTROL in order else []
+    upper = ["VDD"] if "VDD" in needed else []
+    lower = ["VSS"] if "VSS" in needed else []
+    return switching + upper + quiet + lower + control
+
+
+def channel_height(nets):
+    return 2 * CHANNEL_MARGIN + max(len(shielded(list(nets))) - 1, 0) * TRACK_PITCH
+
+
+def riser_order(nets):
+    """Quiet risers, then VSS, VCTRL and VDD, then the switching risers."""
+    nets = set(nets)
+    quiet = sorted(net for net in nets if net not in SWITCHING and net != CONTROL and net not in SUPPLIES)
+    middle = [net for net in ("VSS", CONTROL, "VDD") if net in nets]
+    return quiet + middle + sorted(net for net in nets if net in SWITCHING)
 
 
 def _stack(cell, x, y, direction):
@@ -282,6 +343,8 @@ def build(netlist_path, arrays_folder, out_path):
     resistors = [i for i in instances if i.model == "rppd"]
     resistor_cells = [pcells.add(f"rppd_{k}", "rppd", {"w": _um(round(r.w * 1000)), "l": _um(round(r.l * 1000)), "b": "0"})
                       for k, r in enumerate(resistors)]
+    capacitors = [i for i in instances if i.model == "cap_cmim"]
+    capacitor_parts = [capacitor_part(pcells, f"cmim_{k}", c) for k, c in enumerate(capacitors)]
     cells = pcells.load(library)
 
     channels = {name: Channel(name) for name in ("C2", "R", "C1", "B1", "B2", "A2", "A1")}
@@ -306,7 +369,8 @@ def build(netlist_path, arrays_folder, out_path):
         length = round(resistor.l * 1000)
         placed.append((resistor, pcell, x + length + 1000))
         x += length + 4000
-    channels["R"].reserved = 2 * CHANNEL_MARGIN + max(len({n for r in resistors for n in r.nets[:2]}) - 1, 0) * TRACK_PITCH
+    row_nets = {n for r in resistors for n in r.nets[:2]} | {n for c in capacitors for n in c.nets[:2]}
+    channels["R"].reserved = channel_height(row_nets)
     y += channels["R"].reserved + BLOCK_GAP
     resistor_y = y + 700
     for resistor, pcell, rx in placed:
@@ -315,14 +379,25 @@ def build(netlist_path, arrays_folder, out_path):
         for net, tx in ((resistor.nets[0], rx + 185), (resistor.nets[1], rx - length - 185)):
             via_y = _stack(top, tx, resistor_y + 250, -1)
             channels["R"].add(net, tx, via_y)
-    y = resistor_y + 1500 + BLOCK_GAP
+    row_top = resistor_y + 1500
+
+    # MIM CAPACITORS BESIDE THE RESISTORS, TERMINALS DOWN TO THE SAME CHANNEL
+    x = (placed[-1][2] if placed else 0) + CAPACITOR_GAP
+    for capacitor, part in zip(capacitors, capacitor_parts):
+        terminals, right, upper = draw_capacitor(top, cells, part, capacitor, x, resistor_y - 200)
+        for net, tx, ty in terminals:
+            channels["R"].add(net, tx, ty)
+        placed.append((capacitor, part, right))
+        row_top = max(row_top, upper)
+        x = right + CAPACITOR_GAP
+    y = row_top + BLOCK_GAP
 
     # NMOS ROW BETWEEN ITS GATE CHANNEL AND ITS SOURCE-DRAIN CHANNEL
     channels["C1"].y0 = y
     # The row's stubs are drawn with the row, so the channels beside it are sized from its instances,
     # dummies included
     nmos_gates = {i.nets[1] for i in rows["nmos"].instances}
-    channels["C1"].reserved = 2 * CHANNEL_MARGIN + max(len(nmos_gates) - 1, 0) * TRACK_PITCH
+    channels["C1"].reserved = channel_height(nmos_gates)
     y += channels["C1"].reserved + BLOCK_GAP
     nmos_y = y
     y = rows["nmos"].draw(top, cells, nmos_y, channels["B1"], channels["C1"], channels["B1"]) + BLOCK_GAP
@@ -332,7 +407,7 @@ def build(netlist_path, arrays_folder, out_path):
     # PMOS ROW
     channels["B2"].y0 = y
     pmos_sd = {n for i in rows["pmos"].instances for n in (i.nets[0], i.nets[2])} | {"VDD"}
-    channels["B2"].reserved = 2 * CHANNEL_MARGIN + max(len(pmos_sd) - 1, 0) * TRACK_PITCH
+    channels["B2"].reserved = channel_height(pmos_sd)
     y += channels["B2"].reserved + BLOCK_GAP
     y = rows["pmos"].draw(top, cells, y, channels["A2"], channels["B2"], channels["B2"]) + BLOCK_GAP
     channels["A2"].y0 = y
@@ -341,7 +416,7 @@ def build(netlist_path, arrays_folder, out_path):
     # UP ARRAY AT THE TOP
     channels["A1"].y0 = y
     cell, straps, box, nets = arrays["pump_up_array"]
-    channels["A1"].reserved = 2 * CHANNEL_MARGIN + max(len(set(nets.values())) - 1, 0) * TRACK_PITCH
+    channels["A1"].reserved = channel_height(set(nets.values()))
     y += channels["A1"].reserved + BLOCK_GAP
     shift_x, shift_y = -box[0], y - box[1]
     top.add(gdstk.Reference(cell, (shift_x / 1000, shift_y / 1000)))
@@ -357,11 +432,13 @@ def build(netlist_path, arrays_folder, out_path):
     where = draw_stubs(top, channels)
 
     # RISERS, RING AND PORTS
-    riser_nets = sorted(net for net, found in where.items() if len(found) > 1 or net in PORTS)
+    riser_nets = riser_order(net for net, found in where.items() if len(found) > 1 or net in PORTS)
     missing = [port for port in PORTS if port not in where]
     if missing:
         raise LayoutError(f"ports with no connection: {missing}")
-    riser_x = {net: width + 3000 + k * RISER_PITCH for k, net in enumerate(riser_nets)}
+    right = [net for net in riser_nets if net not in LEFT_RISERS]
+    riser_x = {net: width + 3000 + k * RISER_PITCH for k, net in enumerate(right)}
+    riser_x.update({net: -LEFT_RISER_GAP - k * RISER_PITCH for k, net in enumerate(n for n in riser_nets if n in LEFT_RISERS)})
     x1 = max(riser_x.values()) + RISER_WIDTH + BLOCK_RING_GAP + TAP
     tie_y = block_ring(top, library, block_pcells, x1, ceiling, riser_x["VSS"])
     draw_risers(top, channels, where, riser_x, tie_y)
@@ -372,11 +449,14 @@ def build(netlist_path, arrays_folder, out_path):
     library.write_gds(str(out_path))
     (x0, y0), (x1, y1) = top.bounding_box()
     return {"gds": out_path, "width_um": x1 - x0, "height_um": y1 - y0, "area_um2": (x1 - x0) * (y1 - y0),
-            "ceiling": ceiling}
+            "ceiling": ceiling, "tracks": {name: channel.nets() for name, channel in channels.items()},
+            "risers": riser_nets}
 
 
 def draw_stubs(top, channels):
-    """Metal3 from each terminal to its track; returns {net: {channel: [x of each stub]}}."""
+    """Metal3 from each terminal to its track; returns {net: {channel: [x of each stub]}}.
+
+    A shield track with no stub of its own starts at the channel's first stub and runs to its riser."""
     where = {}
     for channel in channels.values():
         for net, x, y_terminal in channel.stubs:
@@ -385,7 +465,63 @@ def draw_stubs(top, channels):
                   max(y_terminal, track) + VIA_METAL)
             _via(top, VIA2, x, track, (METAL2, METAL3))
             where.setdefault(net, {}).setdefault(channel.name, []).append(x)
+        for shield in channel.shields():
+            first = min(x for _, x, _ in channel.stubs)
+            where.setdefault(shield, {}).setdefault(channel.name, [first])
     return where
+
+
+class Capacitor:
+    def __init__(self, cell, mim, plate):
+        self.cell, self.mim, self.plate = cell, mim, plate  # the PCell copy, its MIM and TopMetal1 boxes, nm
+
+
+def capacitor_part(pcells, name, instance):
+    cell = pcells.add(name, "cmim", {"w": _um(round(instance.w * 1000)), "l": _um(round(instance.l * 1000))})
+    boxes = [pcells.region(cell, layer).bbox() for layer in (MIM, TOPMETAL1)]
+    if any(box.empty() for box in boxes):
+        raise LayoutError(f"{instance.name}: the cmim PCell came out without MIM or TopMetal1")
+    return Capacitor(cell.name, *((box.left, box.bottom, box.right, box.top) for box in boxes))
+
+
+def _down_to_metal3(top, x, y):
+    """Via4 and Via3 one over the other at (x, y), from Metal5 to a Metal3 pad."""
+    _via(top, VIA4, x, y, (METAL4, METAL5))
+    _via(top, VIA3, x, y, (METAL3, METAL4))
+    _rect(top, METAL4, x - METAL4_PAD // 2, y - METAL4_PAD // 2, x + METAL4_PAD // 2, y + METAL4_PAD // 2)
+
+
+def draw_capacitor(top, cells, part, instance, x, terminal_y):
+    """The MIM with its Metal5 plate's left edge at x, and a tab from each plate down to a Metal3 pad at
+    terminal_y: the bottom plate at the left end, the top plate at the right. Returns the terminals as
+    (net, x, y), the plate's right edge and its top."""
+    mim = part.mim
+    width, height = mim[2] - mim[0], mim[3] - mim[1]
+    # The top tab's right edge is flush with the TopMetal1 plate, which the PCell draws inside the MIM
+    tab_x = (x + PLATE_MARGIN + 800, x + PLATE_MARGIN + part.plate[2] - mim[0] - TOP_TAB // 2)
+    if tab_x[1] - tab_x[0] < TOP_TAB + ISLAND_TO_PLATE + ISLAND:
+        raise LayoutError(f"{instance.name}: a MIM of {width} nm is too narrow for both tabs")
+    island_top = terminal_y + ISLAND // 2
+    plate_bottom = island_top + ISLAND_TO_PLATE + 500
+    origin_x, origin_y = x + PLATE_MARGIN - mim[0], plate_bottom + PLATE_MARGIN - mim[1]
+    top.add(gdstk.Reference(cells[part.cell], (origin_x / 1000, origin_y / 1000)))
+    plate = (origin_x + mim[0] - PLATE_MARGIN, origin_y + mim[1] - PLATE_MARGIN)
+
+    # BOTTOM PLATE, MINUS
+    bottom_x = tab_x[0]
+    _rect(top, METAL5, bottom_x - 500, terminal_y - VIA_METAL, bottom_x + 500, plate[1] + PLATE_MARGIN)
+    _down_to_metal3(top, bottom_x, terminal_y)
+
+    # TOP PLATE, PLUS
+    top_x = tab_x[1]
+    _rect(top, TOPMETAL1, top_x - TOP_TAB // 2, terminal_y - TOP_TAB // 2, top_x + TOP_TAB // 2,
+          origin_y + part.plate[1] + TOP_TAB)
+    _rect(top, TOPVIA1, top_x - TOP_VIA // 2, terminal_y - TOP_VIA // 2, top_x + TOP_VIA // 2, terminal_y + TOP_VIA // 2)
+    _rect(top, METAL5, top_x - ISLAND // 2, terminal_y - ISLAND // 2, top_x + ISLAND // 2, island_top)
+    _down_to_metal3(top, top_x, terminal_y)
+
+    terminals = [(instance.nets[1], bottom_x, terminal_y), (instance.nets[0], top_x, terminal_y)]
+    return terminals, plate[0] + width + 2 * PLATE_MARGIN, plate[1] + height + 2 * PLATE_MARGIN
 
 
 def block_ring(top, library, pcells, x1, ceiling, tie_x):
@@ -411,8 +547,9 @@ def draw_risers(top, channels, where, riser_x, tie_y):
     for net, found in where.items():
         for name, xs in found.items():
             track = channels[name].track_y(net)
-            right = max(xs) if net not in riser_x else riser_x[net]
-            _rect(top, METAL2, min(xs) - VIA_METAL, track - TRACK_WIDTH // 2, right + VIA_METAL, track + TRACK_WIDTH // 2)
+            ends = xs + ([riser_x[net]] if net in riser_x else [])
+            _rect(top, METAL2, min(ends) - VIA_METAL, track - TRACK_WIDTH // 2, max(ends) + VIA_METAL,
+                  track + TRACK_WIDTH // 2)
             if net in riser_x:
                 _via(top, VIA2, riser_x[net], track, (METAL2, METAL3))
         if net not in riser_x:

@@ -5,7 +5,9 @@ from ..files import read_toml
 from ..kit import kit_root
 
 RESISTOR_MIN_UM = {"w": 0.5, "l": 0.5}  # Rppd.a, and the PCell's least length
-DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd")
+MIM_MIN_UM = 1.14  # MIM.a
+MIM_MAX_UM2 = 5625.0  # MIM.g
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim")
 
 
 class SizingError(ValueError):
@@ -68,14 +70,18 @@ def fill(template, sizes, source="sizing"):
         if device is None:
             raise SizingError(f"template line {number}: ${name} on a line with no known device")
         size = sizes[name]
-        limits = ranges.get(device, {"w": (RESISTOR_MIN_UM["w"], None), "l": (RESISTOR_MIN_UM["l"], None)})
+        least = {"rppd": RESISTOR_MIN_UM, "cap_cmim": {"w": MIM_MIN_UM, "l": MIM_MIN_UM}}.get(device)
+        limits = ranges.get(device) or {key: (least[key], None) for key in ("w", "l")}
         for key in ("w", "l"):
             low, high = limits[key]
             if size[key] < low - 1e-9 or (high is not None and size[key] > high + 1e-9):
                 span = f"{low:g} to {high:g}" if high is not None else f"at least {low:g}"
                 raise SizingError(f"{name}: {key} = {size[key]:g} um is outside the kit's range for {device} ({span} um)")
+        if device == "cap_cmim" and size["w"] * size["l"] > MIM_MAX_UM2 + 1e-9:
+            raise SizingError(f"{name}: {size['w']:g} by {size['l']:g} um is over the largest MIM of "
+                              f"{MIM_MAX_UM2:g} um2 (MIM.g)")
         words = f"w={_number(size['w'])}u l={_number(size['l'])}u"
-        words += " b=0 m=1" if device == "rppd" else f" ng=1 m={size.get('m', 1)}"
+        words += {"rppd": " b=0 m=1", "cap_cmim": f" m={size.get('m', 1)}"}.get(device, f" ng=1 m={size.get('m', 1)}")
         lines.append(line[:found.start()] + words + line[found.end():])
         used.add(name)
     unused = sorted(set(sizes) - used)

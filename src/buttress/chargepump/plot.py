@@ -9,6 +9,7 @@ from ..devices import spice
 from ..devices.sweep import cores
 
 RESISTOR_LIBRARIES = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
+CAPACITOR_LIBRARIES = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
 
 def corners(limits_path):
@@ -26,6 +27,7 @@ def deck(bench_text, corner, root):
     header = "\n".join([
         f".lib cornerMOShv.lib mos_{corner['process']}",
         f".lib cornerRES.lib {RESISTOR_LIBRARIES[corner.get('res')]}",
+        f".lib cornerCAP.lib {CAPACITOR_LIBRARIES[corner.get('cap')]}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}"])
     text, count = re.subn(r"^\.param vdd=.*$", header, bench_text, count=1, flags=re.MULTILINE)

@@ -15,7 +15,8 @@ every block.
 `make check-arrays`, `make check-devices` and `make check-prediction` run those checks alone. `make pictures` renders the
 pictures of doc/arrays.rst and doc/chargepump.rst again from the built GDS, `make plots` draws the plots of
 doc/devices.rst again from the tables, and `make pump-plot` runs the pump's testbench at every corner
-and draws the plot of doc/chargepump.rst.
+and draws the plot of doc/chargepump.rst. `make pump-loop` writes the phase margins of the
+pump's dummy-node buffer at every corner into doc/pump_loop.rst.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
