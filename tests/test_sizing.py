@@ -98,6 +98,7 @@ def test_deck_takes_the_seed_and_the_mismatch_models():
     deck = accuracy.deck(text, 9007, ROOT)
     assert "setseed 9007" in deck and "setseed 1\n" not in deck
     assert ".lib cornerMOShv.lib mos_tt_mismatch" in deck
+    assert ".lib cornerCAP.lib cap_typ" in deck   # the pump's MIM capacitors
     with pytest.raises(AccuracyError, match="setseed 0"):
         accuracy.deck(text, 0, ROOT)
     with pytest.raises(AccuracyError, match="no setseed line"):

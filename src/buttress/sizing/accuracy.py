@@ -51,7 +51,7 @@ def deck(bench_text, seed, root):
     """The bench under the kit's mismatch models at tt, 27 C, with its own seed."""
     if seed == 0:
         raise AccuracyError("ngspice ignores setseed 0")
-    header = ".lib cornerMOShv.lib mos_tt_mismatch\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd=3.3"
+    header = ".lib cornerMOShv.lib mos_tt_mismatch\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n.param vdd=3.3"
     text, count = re.subn(r"^\.param vdd=.*$", header, bench_text, count=1, flags=re.MULTILINE)
     text, seeds = re.subn(r"^setseed \d+$", f"setseed {seed}", text, count=1, flags=re.MULTILINE)
     if count != 1 or seeds != 1:
