@@ -456,7 +456,7 @@ def build(netlist_path, arrays_folder, out_path):
 def draw_stubs(top, channels):
     """Metal3 from each terminal to its track; returns {net: {channel: [x of each stub]}}.
 
-    A shield track with no stub of its own starts at the channel's first stub and runs to its riser."""
+    A shield track starts at the channel's first stub, whatever its own stubs, and runs to its riser."""
     where = {}
     for channel in channels.values():
         for net, x, y_terminal in channel.stubs:
@@ -467,7 +467,7 @@ def draw_stubs(top, channels):
             where.setdefault(net, {}).setdefault(channel.name, []).append(x)
         for shield in channel.shields():
             first = min(x for _, x, _ in channel.stubs)
-            where.setdefault(shield, {}).setdefault(channel.name, [first])
+            where.setdefault(shield, {}).setdefault(channel.name, []).append(first)
     return where
 
 
