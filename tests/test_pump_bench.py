@@ -1,10 +1,6 @@
-import re
-
 import pytest
 
-from buttress.devices import spice
-
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_on_standin, substitute
 
 BENCH = ROOT / "benches" / "pump_currents.sp"
 STANDIN = CASES / "pump_standin.sp"
@@ -13,22 +9,8 @@ FIGURES = ["mismatch_max_pct", "mismatch_min_pct", "idd_ua", "iup_ua", "idn_ua",
 
 def run_bench(tmp_path, **parameters):
     """The testbench on the stand-in pump, at 3.3 V, with the stand-in's parameters changed."""
-    standin = STANDIN.read_text()
-    for name, value in parameters.items():
-        standin, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", standin, count=1)
-        assert count == 1
-    (tmp_path / "standin.sp").write_text(standin)
-    deck = BENCH.read_text()
-    deck = re.sub(r"^\.include .*\n", "", deck, flags=re.MULTILINE)
-    deck = deck.replace(".param vdd=3.3", f".param vdd=3.3\n.include {tmp_path / 'standin.sp'}")
-    output = spice.run(deck, tmp_path / "run", "pump_currents")
-    figures = {}
-    for line in output.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals and name.strip() in FIGURES:
-            figures[name.strip()] = float(number)
-    assert sorted(figures) == sorted(FIGURES)
-    return figures
+    standin = substitute(STANDIN.read_text(), parameters)
+    return run_on_standin(tmp_path, BENCH.read_text(), standin, "pump_currents", FIGURES)
 
 
 def hand_mismatch(up, down):

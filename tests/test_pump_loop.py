@@ -5,7 +5,7 @@ import pytest
 from buttress.chargepump import loop
 from buttress.devices import spice
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, substitute
 
 BENCH = (ROOT / "benches" / "pump_loop.sp").read_text()
 BUFFER = (CASES / "loop_buffer.sp").read_text()
@@ -83,11 +83,7 @@ def test_deck_takes_the_corner_the_control_voltage_and_the_open_netlist(tmp_path
 
 def run_standin(tmp_path, **parameters):
     """The bench on the stand-in follower at tt and VCTRL = 1.65 V, with the stand-in's parameters changed."""
-    standin = STANDIN.read_text()
-    for name, value in parameters.items():
-        standin, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", standin, count=1)
-        assert count == 1
-    (tmp_path / "standin.sp").write_text(standin)
+    (tmp_path / "standin.sp").write_text(substitute(STANDIN.read_text(), parameters))
     bench = re.sub(r"^\.include \S+_array\.spice\n", "", BENCH, flags=re.MULTILINE)
     output = spice.run(loop.deck(bench, TYPICAL, 1.65, tmp_path / "standin.sp", ROOT), tmp_path / "run", "pump_loop")
     return loop.figures(output)

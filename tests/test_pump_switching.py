@@ -4,7 +4,7 @@ import pytest
 
 from buttress.devices import spice
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_on_standin, substitute
 
 BENCH = ROOT / "benches" / "pump_switching.sp"
 STANDIN = CASES / "pump_switching_standin.sp"
@@ -16,31 +16,13 @@ C2 = 5e-12
 DELAY = 1e-9        # the stand-in's own turn-on and turn-off delay
 
 
-def substitute(text, values):
-    for name, value in values.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
-        assert count == 1
-    return text
-
-
 def standin(**parameters):
     return substitute(STANDIN.read_text(), parameters)
 
 
 def run_bench(tmp_path, pump, **bench):
     """The testbench on a stand-in pump, with the bench's own parameters changed."""
-    (tmp_path / "standin.sp").write_text(pump)
-    deck = substitute(BENCH.read_text(), bench)
-    deck = re.sub(r"^\.include .*\n", "", deck, flags=re.MULTILINE)
-    deck = deck.replace(".param vdd=3.3", f".param vdd=3.3\n.include {tmp_path / 'standin.sp'}")
-    output = spice.run(deck, tmp_path / "run", "pump_switching")
-    figures = {}
-    for line in output.splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals and name.strip() in FIGURES:
-            figures[name.strip()] = float(number)
-    assert sorted(figures) == sorted(FIGURES)
-    return figures
+    return run_on_standin(tmp_path, substitute(BENCH.read_text(), bench), pump, "pump_switching", FIGURES)
 
 
 # CHARGE IN LOCK
