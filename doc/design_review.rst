@@ -168,7 +168,8 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        every corner, VCTRL 0.8 to 2.5 V and kicks of 10 and 50 fC (benches/pump_stability.sp): ring
        ratio at most 0.07 and decay at most 0.33 us, against 0.3 and 2 us. The phase-margin table of
        the schematic, 84 to 88 deg (Charge pump, Stability). tests/test_pump_stability.py checks the
-       bench on stand-ins, a sustained oscillation among them.
+       bench on stand-ins, a sustained oscillation among them. The planted fault
+       mos_miller_capacitance puts the NMOS gate back, and buffer_ringing must fail on it.
    * - 17
      - The extracted pump of the first layout put 7.6 to 12.1 fC into the filter each period in lock
        (the schematic 0.04 fC), an offset of -3.8 to -6.1 ns. The switch drives' wiring slowed their
@@ -178,9 +179,9 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The switch drives are four times wider. Every channel and the riser bank hold the switching
        nets on one side, VCTRL on the other and the quiet nets between, with a VDD and a VSS track
        between the groups. The source nodes rise on the left beside the steering pairs. The buffer
-       is faster and holds the dummy node within 4.5 mV through a pulse.
+       is faster and holds the dummy node within 4.3 mV through a pulse.
      - The switching_offset row (within plus and minus 2.5 ns) on the extracted pump at every corner
-       and VCTRL of 1.0, 1.65 and 2.3 V (benches/pump_switching.sp): within 0.46 ns. The stretch rows
+       and VCTRL of 1.0, 1.65 and 2.3 V (benches/pump_switching.sp): within 0.17 ns. The stretch rows
        switching_offset_goal (1 ns) and switching_offset_mc. tests/test_pump_switching.py checks the
        charge, its sign and the settling figures on stand-ins, and tests/test_pump_layout.py holds the
        built layout's track and riser order.
@@ -189,10 +190,10 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        11 fF between UPB and VCTRL, past the 10 mV limit at six of ten points. The UPB and VCTRL
        risers were neighbours, because the risers were in the order of their names.
      - medium
-     - As row 17. VCTRL now couples 1.8 fF to the dummy node, 1.1 fF to upo and no more than 3.4 fF
+     - As row 17. VCTRL now couples 1.0 fF to the dummy node, 1.1 fF to upo and no more than 3.4 fF
        to any switching net (enb).
      - The switching_ripple row (at most 5 mV) and the stretch row switching_ripple_goal (2 mV) on the
-       extracted pump: at most 1.08 mV. The ripple against the charge over C2, by hand, in Charge
+       extracted pump: at most 1.21 mV. The ripple against the charge over C2, by hand, in Charge
        pump, Switching.
    * - 19
      - UP took 88 ns to stop after its control fell, through a 0.3 uA tail while the buffer
@@ -200,9 +201,9 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - low
      - Follows from rows 16 and 17. With VCTRL held, a source current's step into the dummy node
        still moves that node by up to 40 mV, and the input pair's gates couple its movement into
-       VCTRL. A 0.49 pF MIM on the dummy node slows the movement and keeps the turn-on within 3.1 ns.
+       VCTRL. A 0.49 pF MIM on the dummy node slows the movement and keeps the turn-on within 3.0 ns.
      - The turn_on row (at most 5 ns) and the stretch row turn_off (5 ns) on the extracted pump:
-       turn-on at most 3.04 ns and turn-off at most 2.35 ns. tests/test_pump_switching.py checks both
+       turn-on at most 2.99 ns and turn-off at most 2.26 ns. tests/test_pump_switching.py checks both
        figures on stand-ins with known delays and tails.
 
 The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of

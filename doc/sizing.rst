@@ -18,7 +18,9 @@ The gm/ID lookup solves gm/ID and ID/W on the Hermite curve of ln ID and reads g
 gm/ID choice and unit count but changed the unit sizes. The pump_dn_array units became 8.3 um by
 9.5 um (from 8.25 um by 9.6 um) and the pump_up_array units 6.5 um by 9.75 um (from 6.45 um by
 9.8 um), and the devices sized from the units (MC, MD, MM, MNB, MNT, MPO, MPT and MT) followed. The
-committed views were written again from that run, and the figures below are from it.
+committed views were written again from that run, and the figures below are from it. The buffer's
+targets changed later (Decisions, Mirrors), which changed only the buffer's own sizes and the supply
+prediction.
 
 Targets
 -------
@@ -76,8 +78,12 @@ Decisions
   at least 24 mV over Vdsat (ss, -20 C) and the NMOS sources 202 mV (ff, -20 C).
 - **Switches.** At its stack's tight end a 1 um switch of the least L passes Icp with far less than
   0.05 V, so the least switch width of the targets (1 um) sets them.
-- **Mirrors.** MNB, MNT, MPT, MT, MM and MPO copy a unit at its own density and length, and MC and
-  MD copy a unit cascode, with W split into equal fingers where it would pass 10 um.
+- **Mirrors.** MNB, MNT, MPT, MT and MPO copy a unit at its own density and length, and MC and MD
+  copy a unit cascode, with W split into equal fingers where it would pass 10 um. The buffer's
+  currents (MNT and MPT 0.5 uA, each MT 0.8 uA, MPO 3.0 uA, MC and MD 0.55 uA) are set in
+  sizing/pump_targets.toml for its speed and stability (doc/chargepump.rst). The summing mirror MM,
+  the output device MO, the switch drives and the MIM capacitors and their resistor have fixed sizes
+  there, because their lengths are chosen for the buffer's poles and not for matching.
 - **Systematic mismatch.** From the tables' gds/ID and gm/ID, the cascoded NMOS and PMOS outputs move
   0.029 % and 0.017 % over the VCTRL range at tt, far inside the 1 % target.
 
@@ -135,7 +141,9 @@ folder and one thread a run, in parallel over the cores. Each quantity must lie 
 sizing/accuracy.toml of its prediction, both ways. The currents are compared with the Monte Carlo
 mean, and the mismatch sigma with the sigma of the signed mismatch. It fails on a missing quantity,
 a garbled file, fewer than 40 samples or draws that are not all different. The figures below are
-from ``buttress check-prediction`` on the committed views as regenerated above.
+from ``buttress check-prediction`` on the committed views after the buffer's change. The currents and
+the mismatch sigma read exactly as before it, because the sources and the bench's state are
+unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +165,9 @@ from ``buttress check-prediction`` on the committed views as regenerated above.
      - 0.6133
      - 0.921
    * - supply_current_ua
-     - 9.70
-     - 9.712
-     - 1.001
+     - 11.6
+     - 11.60
+     - 1.000
 
 The specification's bound is 1.5 and we aim at 1.2. Every ratio lies within 8 % of one. The sigma of
 a 40-sample estimate has a standard error of about 11 %, so the mismatch ratio of 0.92 is within one

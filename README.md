@@ -9,7 +9,7 @@ every block.
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, the charge pump's sized netlist and layout, and the pump testbench's stored operating point from source into build/ |
+| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, the charge pump's sized netlist and layout, its extraction with the parallel devices merged, and the pump testbench's stored operating point from source into build/ |
 | `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, then `signoff run` on every configuration in signoff/ |
 
 `make check-arrays`, `make check-devices` and `make check-prediction` run those checks alone. `make pictures` renders the
@@ -32,7 +32,9 @@ in its copies of the project use the same interpreter.
 The machine itself must hold these, and `.ci/run` stops when one is missing:
 
 - `signoff`, the sign-off command, which runs the kit's KLayout DRC, Magic and netgen LVS,
-  extraction and the specification's benches
+  extraction and the specification's benches. `make` also calls its `signoff extract` for Magic's
+  extraction of the pump, whose parallel devices `buttress merge` joins into the netlist that the
+  sign-off simulates
 - the IHP SG13G2 kit under `$PDK_ROOT` (`PDK` is set to ihp-sg13g2 by the Makefile)
 - Magic, netgen, KLayout and ngspice
 - Python 3.11 or newer with its venv module
