@@ -55,12 +55,12 @@ def test_dummy_figure_takes_the_larger_extreme(kit_env, tmp_path, during, after)
     assert figures["dummy_mv"] == pytest.approx(3.0, abs=0.01)
 
 
-@pytest.mark.parametrize("after, settle", [(-1.1e-3, 200), (-0.9e-3, 0)])
+@pytest.mark.parametrize("after, settle", [(-1.1e-3, 199.5), (-0.9e-3, 0)])
 def test_settling_past_and_short_of_1_mv(kit_env, tmp_path, after, settle):
-    # The gap moves for 200 ns after the pulse, on top of a 5 mV offset that does not count. The
-    # stand-in's timer ends within about 1 ns of its set time.
+    # The gap moves for 200 ns from the start of the falling edge, on top of a 5 mV offset that does
+    # not count. Settling is counted from the edge's half swing, 0.5 ns later.
     figures = run_bench(tmp_path, standin(offset=5e-3, after_gap=after, after_time=200e-9))
-    assert figures["settle_ns"] == pytest.approx(settle, abs=2.0)
+    assert figures["settle_ns"] == pytest.approx(settle, abs=1.0)
     assert figures["dummy_mv"] == pytest.approx(5.0, abs=0.01)
 
 
