@@ -28,6 +28,7 @@ vdnb dnb 0 {vdd}
 cfilter2 vctrl 0 {c2}
 rfilter vctrl zero {r1}
 cfilter1 zero 0 {c1}
+ikick 0 vctrl pulse(0 {toward * kick / 1n} {kick_at} 0.1n 0.1n 0.9n 1)
 
 * VCTRL HELD FOR THE OPERATING POINT
 * An .ic on VCTRL left some corners without an operating point, so a source holds the filter through a
@@ -36,7 +37,6 @@ vhold hold 0 {vlock}
 shold hold vctrl release 0 hold
 vrelease release 0 pwl(0 1 10n 1 11n 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
-ikick 0 vctrl pulse(0 {toward * kick / 1n} {kick_at} 0.1n 0.1n 0.9n 1)
 
 xdut up upb dn dnb ibias vctrl en vdd 0 chargepump
 

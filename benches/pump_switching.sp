@@ -40,14 +40,15 @@ vrelease release 0 pwl(0 1 10n 1 11n 0)
 
 xdut up upb dn dnb ibias vctrl en vdd 0 chargepump
 
-* At reltol 1e-3 with steps of up to 50 ns the charge of one period came out 0.57 fC off a run at gear
-* and reltol 1e-5, so the lock run takes reltol 1e-4. Trapezoidal integration stopped on a time step
+* At reltol 1e-3 with steps of up to 50 ns the charge of one period came out up to 0.72 fC off a run at
+* gear and reltol 1e-5, so the lock run takes reltol 1e-4. Trapezoidal integration stopped on a time step
 * too small at a pulse edge in 6 of 60 Monte Carlo samples of the schematic, and gear did not.
 .options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18
 
 .control
 * IN LOCK
-* Three pulses. The second period, from just before the second pulse to just before the third, is measured.
+* Two pulses. The second period, from just before the second pulse to where the third would start,
+* is measured, and the first gives the settling figure.
 let first = 0.5u - 100n
 let second = first + period
 let third = second + period

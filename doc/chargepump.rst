@@ -54,9 +54,9 @@ Circuit
 - **Steering.** MSU1 and MSU2 take the UP current to VCTRL or to the dummy node, MSD1 and MSD2 the DN
   current. Their gates are driven from UP, UPB, DN and DNB through one NAND and one NOR gate on each
   side, so that EN low turns both VCTRL switches off and both dummy switches on. The four gates are
-  four times as wide as the EN inverter, so that the switch gates, with their wiring, swing in about
-  0.3 ns. With slower edges both switches of a side are part off at once, and the source node swings
-  and then dumps its charge into VCTRL.
+  four times as wide as the EN inverter, so that the switch gates, with their wiring, follow the
+  1 ns edges of UP and DN. With slower edges both switches of a side are part off at once, and the
+  source node swings and then dumps its charge into VCTRL.
 - **Buffer.** An NMOS and a PMOS input pair (0.5 uA tails) cover the input range together, because
   at 3.0 V neither alone reaches both 0.8 V and 2.5 V. Their drain currents fold into one cascoded
   summing stage (0.8 uA folding sources), which drives a common-source NMOS output (MO, 4 um by
@@ -448,7 +448,8 @@ benches/pump_switching.sp drives the pump so: UP and DN high for 15 ns at half s
 1 ns edges, UPB and DNB their complements, EN high, IBIAS from a 2 uA source, and VCTRL in the plan's
 filter (5 pF in parallel with 559 kOhm and 45 pF) as ideal bench elements. A source holds the filter
 at the run's VCTRL (``vlock``, given through ``at``) through a switch that opens at 10 ns, because an
-.ic on VCTRL left some corners without an operating point. Three pulses are run. The bench prints:
+.ic on VCTRL left some corners without an operating point. Two pulses and two periods are run. The
+bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -456,8 +457,8 @@ at the run's VCTRL (``vlock``, given through ``at``) through a switch that opens
    * - Figure
      - Meaning
    * - charge_fc
-     - net charge into the filter over the second period, from just before the second pulse to just
-       before the third, taken from the filter's capacitor voltages (an integral of the output current
+     - net charge into the filter over the second period, from just before the second pulse to where
+       the third would start, taken from the filter's capacitor voltages (an integral of the output current
        drifts by a few percent), positive into VCTRL
    * - settling_fc
      - the same over the first period; it agrees with charge_fc within 0.02 fC at every point of run A,
@@ -553,9 +554,11 @@ The study of the first layout under the same drive found 7.6 to 12.1 fC a period
 7.7 to 12.8 mV of ripple, a dummy node that oscillated at VCTRL = 1.0 V and an UP source that took
 88 ns to stop. Three changes brought the figures above:
 
-- The switch drives are four times wider (Circuit), so that the switch gates swing in about 0.3 ns
-  with their wiring, where they took about 2.5 ns. While both switches of a side were part off, the
-  source node upo rose by up to 130 mV and then emptied into VCTRL.
+- The switch drives are four times wider (Circuit). With their wiring the switch gates now swing
+  from 10 % to 90 % in 0.91 to 1.00 ns, the bench's own edge, where they took about 2.5 ns, and upo
+  moves by 23 mV at a pulse, where it rose by up to 130 mV while both switches of a side were part
+  off and then emptied into VCTRL. The new figures are from one run of the bench at tt and 1.65 V on
+  run A's extracted netlist with its steps held to 0.05 ns.
 - The layout keeps every switching net away from VCTRL, the dummy node and the source nodes (Layout).
   Before the layout was changed, a scratch deck of the schematic with the first layout's wiring
   capacitors added, the wider drives and the MIM-compensated buffer, gave 6.9 to 11.8 fC and 9.1 to
