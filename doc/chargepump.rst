@@ -347,8 +347,10 @@ most of the saving in the arrays' dummies. The configuration names the merged ne
 own extraction (``extracted``), which ``signoff`` matches against the schematic and whose capacitance
 it holds against Magic's. The kit scales each device's mismatch by 1 / sqrt(m W L), so a merged
 group keeps its Monte Carlo spread. A half-width unit keeps its own instance, and a dropped dummy is
-still caught by LVS on Magic's extraction (Planted faults). On the tt deck of pump_currents, the
-merged netlist gave the same mismatch within 2e-6 % and the same supply current in half the time.
+still caught by LVS on Magic's extraction (Planted faults). The pump_currents deck at tt, 27 C and
+3.3 V, run once on Magic's extraction and once on the merged netlist of run A's tree, one after the
+other on one otherwise idle core, gave the same mismatch within 7e-8 % and the same supply current
+(11.60773 uA), in 2.6 s against 5.8 s.
 
 Results
 -------
@@ -458,8 +460,8 @@ bench prints:
      - Meaning
    * - charge_fc
      - net charge into the filter over the second period, from just before the second pulse to where
-       the third would start, taken from the filter's capacitor voltages (an integral of the output current
-       drifts by a few percent), positive into VCTRL
+       the third would start, taken from the filter's capacitor voltages (an integral of the output
+       current drifts by a few percent), positive into VCTRL
    * - settling_fc
      - the same over the first period; it agrees with charge_fc within 0.02 fC at every point of run A,
        which shows that the pump's inner nodes have settled
@@ -624,11 +626,11 @@ Hand checks
 ~~~~~~~~~~~
 
 - **Ripple against charge over C2.** In a run of the bench at tt and 1.65 V with its output current
-  written out at steps of at most 1 ns, the integral of that current over the measured period swung
-  between +2.00 fC and -1.75 fC, which is 0.751 mV on C2, and the bench printed a ripple of 0.752 mV.
-  The pulse is far shorter than R C2 (2.8 us), so C2 takes all of it. The edges give the swing: in
-  run A at this point UP turns on 0.88 ns after its control and DN 1.45 ns, so UP alone charges C2
-  for about 0.6 ns at each edge.
+  written out at steps of at most 1 ns, on run A's merged netlist, the integral of that current over
+  the measured period swung between +2.00 fC and -1.75 fC, which is 0.751 mV on C2, and the bench
+  printed a ripple of 0.752 mV. The pulse is far shorter than R C2 (2.8 us), so C2 takes all of it.
+  The edges give the swing: in run A at this point UP turns on 0.88 ns after its control and DN 1.45
+  ns, so UP alone charges C2 for about 0.6 ns at each edge.
 - **Offset against charge.** Icp = 2 uA turns 1 fC into 0.5 ns; at tt and 1.65 V, charge_fc 0.258 and
   offset_ns -0.129.
 
@@ -670,9 +672,10 @@ on six cores while a CI run took the other two.
      - 7.3 s
 
 Trap at reltol 1e-3 with 50 ns steps, which the plan's study had found good enough on the first
-layout, misses the acceptance at five of the nine points, by up to 0.72 fC at tt and at ff. Trap at reltol 1e-4 is as accurate as gear, but it
-stopped on a time step too small at a pulse edge in 6 of 60 Monte Carlo samples of the schematic,
-and gear at reltol 1e-4 ran all six, so the bench takes gear. The turn-on run uses the same setting.
+layout, misses the acceptance at five of the nine points, by up to 0.72 fC at tt and at ff. Trap at
+reltol 1e-4 is as accurate as gear, but in a scratch Monte Carlo of the schematic it stopped on a time
+step too small at a pulse edge in 6 of 60 samples, and gear at reltol 1e-4 ran all six, so the bench
+takes gear. The turn-on run uses the same setting.
 
 Stability
 ---------
@@ -738,11 +741,12 @@ damping factor of 0.72 to 0.66, about 66 to 63 deg of phase margin.
   at 1.592 MHz against Tian's 85.5 deg at 1.591 MHz. Plain injection leaves the gates of MN1 and MP1
   off the dummy node, which accounts for the 0.6 deg.
 - **Slew against current over the Miller capacitance.** A kick of 4 pC moves VCTRL by about 0.75 V.
-  At tt the dummy node followed at 1.26 V/us from 1.0 V and 1.28 V/us from 1.65 V, against the two
-  pairs' tails of 0.5 uA each over CC of 0.73 pF, 1.37 V/us by hand.
-- **First layout.** The same loop-gain study on the first layout's sizing gave -17 deg at 0.8 and
-  1.0 V at tt, where the NMOS gate of its Miller capacitance had lost its channel, and 54 to 57 deg
-  above 1.65 V.
+  In two runs of the bench with that kick on run A's merged netlist, at tt the dummy node followed
+  at 1.26 V/us from 1.0 V and 1.28 V/us from 1.65 V, against the two pairs' tails of 0.5 uA each
+  over CC of 0.73 pF, 1.37 V/us by hand.
+- **First layout.** A scratch copy of the same loop-gain deck on the first layout's sizing gave -17
+  deg at 0.8 and 1.0 V at tt, where the NMOS gate of its Miller capacitance had lost its channel,
+  and 54 to 57 deg above 1.65 V.
 
 Planted faults
 --------------
@@ -792,14 +796,15 @@ pump's sign-off took 914 s, 15.2 minutes.
 
 Before this change the same CI step took 963 s with the DC bench alone (the CI run below).
 The switching and stability benches and the fifth fault were added at about the same cost, because
-the simulated netlist now merges the parallel devices (Layout): a DC run of pump_currents takes half
-the time on 148 instances that it took on 256.
+the simulated netlist now merges the parallel devices (Layout), which took a pump_currents run from
+5.8 s to 2.6 s in the comparison given there.
 
 Simulation cost
 ~~~~~~~~~~~~~~~
 
 The pump's extracted netlist holds 256 MOS devices, which the merge makes 148 PSP instances. One
-lock run of pump_switching at tt and 1.65 V, at the bench's setting, accepted 1,174 time points over
+lock run of pump_switching at tt and 1.65 V on run A's merged netlist, at the bench's setting, with
+``rusage all`` added after the tran in a copy of the deck, accepted 1,174 time points over
 its 10.4 simulated us (113 a us, most of them at the pulses) with 3.3 Newton iterations a point (3,852
 transient iterations, from ngspice's ``rusage``). That is 148 x 113 x 3.3, about 55,000
 instance-iterations per simulated us for the pump in lock, 28 % of the 200,000 that the plan allows
