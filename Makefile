@@ -23,8 +23,11 @@ PUMP_TARGETS := sizing/pump_targets.toml
 ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RELEASED := signoff/chargepump.toml
+PUMP_RUN := $(BUILD)/signoff/chargepump
 
-.PHONY: all arrays devices size pump solution check-arrays check-devices check-prediction pictures plots pump-plot pump-loop test pytest signoff clean
+.PHONY: all arrays devices size pump solution check-arrays check-devices check-prediction check-datasheet pictures plots \
+	pump-plot pump-loop datasheet release-pump test pytest signoff clean
 
 all: arrays devices size pump solution
 
@@ -107,7 +110,32 @@ pump-plot: arrays pump
 pump-loop: arrays pump
 	$(PYTHON) -m buttress pump-loop --out $(BUILD)/chargepump/loop --table doc/pump_loop.rst
 
-test: pytest check-arrays check-devices check-prediction signoff
+# RELEASE 1
+# The pump's release run. Its record of the commit and the command is written only after SIGNOFF PASS,
+# into the run's own folder, which signoff empties at its next run, so a record always belongs to the run
+# beside it.
+release-pump: all
+	@commit=$$(git rev-parse HEAD 2>/dev/null || echo unknown); \
+	changed=$$(git status --porcelain 2>/dev/null | wc -l); \
+	mkdir -p $(BUILD)/release; \
+	signoff run signoff/chargepump.toml --release | tee $(BUILD)/release/chargepump.txt; \
+	tail -n 1 $(BUILD)/release/chargepump.txt | grep -q '^SIGNOFF PASS' \
+	  || { echo "release-pump: the run did not end SIGNOFF PASS"; exit 1; }; \
+	printf 'command = "%s"\ncommit = "%s"\nchanged_files = %s\n' \
+	  "signoff run signoff/chargepump.toml --release" "$$commit" "$$changed" > $(PUMP_RUN)/release.toml
+
+# The pump's datasheet from the release run, and the check that the committed one equals it below the
+# lines that name the run
+datasheet: pump
+	$(PYTHON) -m buttress datasheet doc/chargepump_datasheet.toml --run $(PUMP_RUN) --out doc/chargepump_datasheet.rst \
+	  --picture doc/images/chargepump_ports.png
+
+check-datasheet: pump
+	$(PYTHON) -m buttress datasheet doc/chargepump_datasheet.toml --run $(PUMP_RUN) \
+	  --out $(BUILD)/datasheet/chargepump_datasheet.rst --picture $(BUILD)/datasheet/chargepump_ports.png \
+	  --against doc/chargepump_datasheet.rst
+
+test: pytest check-arrays check-devices check-prediction signoff check-datasheet
 
 # Some tests read the built gm/ID tables and the pump's extraction
 pytest: devices pump
@@ -115,10 +143,12 @@ pytest: devices pump
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; for config in $(filter-out $(RELEASED),$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory release-pump || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -156,6 +156,15 @@ def _prediction(args):
     return 0 if passed else 1
 
 
+def _datasheet(args):
+    from . import datasheet
+
+    datasheet.write(args.source, args.folder, args.out, args.picture)
+    if args.against:
+        return datasheet.compare(args.out, args.against)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buttress")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -227,6 +236,13 @@ def main(argv=None):
     prediction.add_argument("--bench", default="benches/pump_prediction.sp")
     prediction.add_argument("--out", default="build/sizing/monte_carlo")
     prediction.set_defaults(run=_prediction)
+    sheet = commands.add_parser("datasheet", help="write a block's datasheet from a whole passing sign-off run")
+    sheet.add_argument("source", nargs="?", default="doc/chargepump_datasheet.toml")
+    sheet.add_argument("--run", dest="folder", default="build/signoff/chargepump")
+    sheet.add_argument("--out", default="doc/chargepump_datasheet.rst")
+    sheet.add_argument("--picture", default="doc/images/chargepump_ports.png")
+    sheet.add_argument("--against", help="a committed datasheet that must equal this one below its run lines")
+    sheet.set_defaults(run=_datasheet)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

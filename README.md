@@ -10,16 +10,39 @@ every block.
 | command | what it does |
 |---|---|
 | `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, the charge pump's sized netlist and layout, its extraction with the parallel devices merged, and the pump testbench's stored operating point from source into build/ |
-| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, then `signoff run` on every configuration in signoff/ |
+| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, then `signoff run` on every configuration in signoff/ (the charge pump's with `--release`, as `make release-pump` runs it), and last checks that the committed pump datasheet equals the one that this run gives |
 
 `make check-arrays`, `make check-devices` and `make check-prediction` run those checks alone. `make pictures` renders the
 pictures of doc/arrays.rst and doc/chargepump.rst again from the built GDS, `make plots` draws the plots of
 doc/devices.rst again from the tables, and `make pump-plot` runs the pump's testbench at every corner
 and draws the plot of doc/chargepump.rst. `make pump-loop` writes the phase margins of the
-pump's dummy-node buffer at every corner into doc/pump_loop.rst.
+pump's dummy-node buffer at every corner into doc/pump_loop.rst. `make check-datasheet` compares the
+committed pump datasheet with the one that the last release run gives.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
+
+## Release 1: the charge pump
+
+Release 1 is the charge pump alone: its sized netlist with the two matched arrays, its layout, the
+extraction that the sign-off simulates, its testbenches and its datasheet,
+doc/chargepump_datasheet.rst. The datasheet gives the ports, the operating conditions, every row of
+the specification with its least, typical and greatest value over the corners, the switching figures,
+the outline with the pin positions, the subcircuit line with a minimal deck, the planted faults and the
+known limits.
+
+- `make` builds the netlists (build/chargepump/chargepump.spice and build/arrays/*.spice) and the
+  layout (build/chargepump/chargepump.gds).
+- `make release-pump` runs `signoff run signoff/chargepump.toml --release`, which must end SIGNOFF
+  PASS, and records the commit and the command beside the run.
+- `make datasheet` writes doc/chargepump_datasheet.rst and its pin picture from that run. Commit
+  them together after a release run on a clean tree, because `make test` fails while the committed
+  datasheet differs from the run's below the lines that name the run.
+
+The block is used as the datasheet's deck shows it: include the two array netlists and the pump's
+netlist, and feed IBIAS with 2 uA. The release is cut only when signoff/pending holds no row, as the
+specification requires. Until then the row plan:release:chargepump stays in signoff/pending, as do the
+PLL's rows.
 
 ## Set-up
 
@@ -51,7 +74,7 @@ and prints signoff/pending.
 | benches/ | ngspice testbenches named in the sign-off configurations, and the pump testbench's stored operating point (pump_currents.nodeset, written by `buttress solution`) |
 | sizing/ | design targets and settings (the device sweeps, the pump's targets, the locked accuracy bound) and the sizing views that `buttress size` writes (pump_arrays.toml, chargepump.toml, predictions.toml) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes (device data, the pump's sizing, the arrays and their checks, the charge pump) and the design review |
+| doc/ | design notes (device data, the pump's sizing, the arrays and their checks, the charge pump), the pump's datasheet with its written part (chargepump_datasheet.toml) and its example deck, and the design review |
 | tests/ | the pytest suite, with own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
 
 The files under signoff/*.limits.toml and sizing/accuracy.toml are locked copies of the
