@@ -43,6 +43,8 @@ def test_fixture_run_gives_every_row(run, tmp_path):
     for name in ("updn_mismatch_max", "supply_current", "switching_offset", "buffer_decay", "dummy_excursion"):
         assert f"   * - {name}:" in text
     assert (tmp_path / "pins.png").stat().st_size > 0
+    # A bar would open a reStructuredText substitution
+    assert "buffer_offset: largest \\|V(dummy) - V(VCTRL)\\| over the sweep" in text
 
 
 def test_least_typical_greatest_match_the_values(run, tmp_path):

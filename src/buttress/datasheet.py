@@ -404,6 +404,11 @@ def points(row):
     return count
 
 
+def _plain(text):
+    """Text with the characters that reStructuredText would take as markup escaped."""
+    return re.sub(r"([|*`_\\])", r"\\\1", text)
+
+
 def _number(value):
     return f"{value:.4g}"
 
@@ -499,7 +504,7 @@ def write(source_path, run_folder, out, picture, quiet=False):
         text += _heading(title, "-")
         text += [lead, ""]
         text += _table(["Row", "Limit", "Least", "Typical", "Greatest", "Points", "Status"],
-                       [[f"{row.name}: {row.about}", f"{row.limit} {row.unit}".strip(), cell_text(row.least),
+                       [[f"{row.name}: {_plain(row.about)}", f"{row.limit} {row.unit}".strip(), cell_text(row.least),
                          cell_text(row.typical), cell_text(row.greatest), points(row), row.status]
                         for row in members],
                        widths=[26, 10, 19, 19, 19, 7, 8])
@@ -540,7 +545,7 @@ def write(source_path, run_folder, out, picture, quiet=False):
     text += _heading("Known limits", "-")
     missed = [row for row in found if row.status.startswith("missed")]
     for row in missed:
-        text.append(f"- {row.name}{', a stretch row,' if row.stretch else ''} is missed: {row.about} reads {_number(row.least[0])} to "
+        text.append(f"- {row.name}{', a stretch row,' if row.stretch else ''} is missed: {_plain(row.about)} reads {_number(row.least[0])} to "
                     f"{_number(row.greatest[0])} {row.unit} against {row.limit}.")
     text += [f"- {line.strip()}" for line in source["limits"]] + [""]
 
