@@ -477,8 +477,8 @@ def write(source_path, run_folder, out, picture, quiet=False):
     text += _heading("Operating conditions", "-")
     text += _table(["Quantity", "Range"], [[entry["quantity"], entry["range"]] for entry in source["condition"]])
     text += ["Every row is simulated on the extraction of the layout at the corners below, each process "
-             "corner at the supply and temperature that slow or speed it most. The Points column of each "
-             "table gives the number of corner and condition points at which the row was simulated, and for "
+             "corner at the supply and temperature that slow or speed it most. The Points column "
+             "gives the number of corner and condition points at which the row was simulated, and for "
              "a Monte Carlo row its samples at each. Typical values are taken at "
              f"{describe(Point(corner, conditions), labels)}, or at the nearest point that the row simulates.",
              ""]
@@ -494,7 +494,7 @@ def write(source_path, run_folder, out, picture, quiet=False):
 
     groups = [("Specification", "The rows of the specification, every one binding.",
                [row for row in found if row.locked]),
-              ("Own rows", "Our own binding rows, which hold the pump to its share of the PLL's budgets.",
+              ("Own rows", "Our own rows, binding as the specification's are.",
                [row for row in found if not row.locked and not row.stretch]),
               ("Goals", "Stretch rows, printed by every run and gating nothing.",
                [row for row in found if row.stretch])]
@@ -504,8 +504,9 @@ def write(source_path, run_folder, out, picture, quiet=False):
         text += _heading(title, "-")
         text += [lead, ""]
         text += _table(["Row", "Limit", "Least", "Typical", "Greatest", "Points", "Status"],
-                       [[f"{row.name}: {_plain(row.about)}", f"{row.limit} {row.unit}".strip(), cell_text(row.least),
-                         cell_text(row.typical), cell_text(row.greatest), points(row), row.status]
+                       [[f"{row.name}: {_plain(row.about)}", f"{row.limit} {row.unit}".strip(),
+                         cell_text(row.least), cell_text(row.typical), cell_text(row.greatest), points(row),
+                         row.status]
                         for row in members],
                        widths=[26, 10, 19, 19, 19, 7, 8])
 
@@ -545,8 +546,9 @@ def write(source_path, run_folder, out, picture, quiet=False):
     text += _heading("Known limits", "-")
     missed = [row for row in found if row.status.startswith("missed")]
     for row in missed:
-        text.append(f"- {row.name}{', a stretch row,' if row.stretch else ''} is missed: {_plain(row.about)} reads {_number(row.least[0])} to "
-                    f"{_number(row.greatest[0])} {row.unit} against {row.limit}.")
+        kind = ", a stretch row," if row.stretch else ""
+        text.append(f"- {row.name}{kind} is missed: {_plain(row.about)} reads {_number(row.least[0])} "
+                    f"to {_number(row.greatest[0])} {row.unit} against {row.limit}.")
     text += [f"- {line.strip()}" for line in source["limits"]] + [""]
 
     out = Path(out)
