@@ -211,6 +211,20 @@ def test_place_takes_the_corner_conditions():
     assert datasheet.describe(point, labels) == "ss, 3.0 V, 85 C, VCTRL 2.3 V"
 
 
+def test_sweep_with_two_typical_values_in_one_cell_fails():
+    values = [("tt vlock=1.0", 1.0), ("tt vlock=1.0", 2.0)]
+    entries = [(value, datasheet.parse_where(where, CORNERS), "") for where, value in values]
+    row = datasheet.Row("row", "about", "at most 5", "mV", "met", False, False, entries[0], entries[0],
+                        entries[1], entries)
+    sweep = {"title": "sweep", "lead": "lead", "across": "vlock", "rows": ["row"]}
+    config = {"typical": TYPICAL}
+    labels = {"vlock": "VCTRL {} V"}
+    with pytest.raises(DatasheetError, match="two typical values at vlock=1.0"):
+        datasheet._sweep(sweep, [row], config, labels)
+    row.entries = entries[:1]
+    assert "     - 1\n" in "\n".join(datasheet._sweep(sweep, [row], config, labels)) + "\n"
+
+
 # LAYOUT AND NETLIST
 
 def test_label_without_pin_shape_fails(tmp_path):

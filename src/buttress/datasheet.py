@@ -583,9 +583,14 @@ def _sweep(sweep, found, config, labels):
                            if key not in (across, "vdd", "temp"))
             line = lines.setdefault((row.name, others), {"row": row, "typical": {}, "values": []})
             line["values"].append(value)
-            if point.corner == wanted["corner"]:
-                line["typical"][point.conditions[across]] = value
-                steps.add(point.conditions[across])
+            supply = all(point.conditions[key] == wanted["conditions"][key] for key in ("vdd", "temp"))
+            if point.corner == wanted["corner"] and supply:
+                step = point.conditions[across]
+                if step in line["typical"]:
+                    raise DatasheetError(f"sweep {sweep['title']}: row {row.name} has two typical values at "
+                                         f"{across}={step}")
+                line["typical"][step] = value
+                steps.add(step)
     steps = sorted(steps, key=float)
     label = labels[across]
     table = []
