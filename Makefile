@@ -20,16 +20,18 @@ DEVICE_SETTINGS := sizing/devices.toml
 PUMP_SIZES := sizing/chargepump.toml
 PUMP_TEMPLATE := cells/chargepump.sp.in
 PUMP_TARGETS := sizing/pump_targets.toml
+CELL_SIZES := sizing/logic_cells.toml
+CELLS := inv nand2 nor2 dffr
 ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RELEASED := signoff/chargepump.toml
 PUMP_RUN := $(BUILD)/signoff/chargepump
 
-.PHONY: all arrays devices size pump solution check-arrays check-devices check-prediction check-datasheet pictures plots \
+.PHONY: all arrays devices size pump solution cells check-arrays check-devices check-prediction check-datasheet pictures plots \
 	pump-plot pump-loop datasheet release-pump test pytest signoff clean
 
-all: arrays devices size pump solution
+all: arrays devices size pump solution cells
 
 ifneq ($(ENVIRONMENT),)
 $(ENVIRONMENT): pyproject.toml
@@ -58,6 +60,13 @@ $(BUILD)/chargepump/chargepump.gds: $(BUILD)/chargepump/chargepump.spice $(BUILD
 
 $(BUILD)/chargepump/chargepump.spice: $(PUMP_TEMPLATE) $(PUMP_SIZES) $(wildcard src/buttress/chargepump/*.py) src/buttress/kit.py | $(ENVIRONMENT)
 	$(PYTHON) -m buttress pump --template $(PUMP_TEMPLATE) --sizes $(PUMP_SIZES) --out $@
+
+# The logic cells' sized netlists, every size a plain number
+cells: $(BUILD)/cells/.netlists
+
+$(BUILD)/cells/.netlists: $(CELL_SIZES) $(CELLS:%=cells/%.sp.in) $(wildcard src/buttress/cells/*.py) src/buttress/chargepump/netlist.py | $(ENVIRONMENT)
+	$(PYTHON) -m buttress cells --sizes $(CELL_SIZES) --out $(BUILD)/cells
+	touch $@
 
 # The pump bench's stored operating point at every corner and supply. The bench reads the committed copy
 # in benches/, which signoff holds equal to this one.

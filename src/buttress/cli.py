@@ -83,6 +83,14 @@ def _pump(args):
     return 0
 
 
+def _cells(args):
+    from .cells import netlist
+
+    for path in netlist.write_cells(args.templates, args.sizes, args.out):
+        print(f"cells: netlist {path}")
+    return 0
+
+
 def _pump_layout(args):
     from .chargepump import layout
 
@@ -195,6 +203,11 @@ def main(argv=None):
     pump.add_argument("--sizes", default="sizing/chargepump.toml")
     pump.add_argument("--out", default="build/chargepump/chargepump.spice")
     pump.set_defaults(run=_pump)
+    cells = commands.add_parser("cells", help="write the logic cells' sized netlists")
+    cells.add_argument("--templates", default="cells")
+    cells.add_argument("--sizes", default="sizing/logic_cells.toml")
+    cells.add_argument("--out", default="build/cells")
+    cells.set_defaults(run=_cells)
     pump_layout = commands.add_parser("pump-layout", help="draw the charge pump's GDS around the compiled arrays")
     pump_layout.add_argument("--netlist", default="build/chargepump/chargepump.spice")
     pump_layout.add_argument("--arrays", default="build/arrays")
