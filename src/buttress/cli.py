@@ -91,6 +91,20 @@ def _cells(args):
     return 0
 
 
+def _cell_layout(args):
+    from .cells import layout
+
+    figures = layout.build(args.description, args.netlists, args.out)
+    for name, values in figures.items():
+        if name == layout.TEST_ROW:
+            print(f"{name}: layout {values['gds']}, {values['placements']} cells, {values['width_um']:.2f} x "
+                  f"{values['height_um']:.2f} um, schematic {values['spice']}")
+            continue
+        print(f"{name}: layout {values['gds']}, {values['width_um']:.2f} x {values['height_um']:.2f} um, "
+              f"{values['area_um2']:.2f} um2, {values['devices']} devices, {values['tracks']} tracks")
+    return 0
+
+
 def _pump_layout(args):
     from .chargepump import layout
 
@@ -208,6 +222,11 @@ def main(argv=None):
     cells.add_argument("--sizes", default="sizing/logic_cells.toml")
     cells.add_argument("--out", default="build/cells")
     cells.set_defaults(run=_cells)
+    cell_layout = commands.add_parser("cell-layout", help="draw the logic cells as row cells, and their test row")
+    cell_layout.add_argument("--description", default="cells/logic_layout.toml")
+    cell_layout.add_argument("--netlists", default="build/cells")
+    cell_layout.add_argument("--out", default="build/cells")
+    cell_layout.set_defaults(run=_cell_layout)
     pump_layout = commands.add_parser("pump-layout", help="draw the charge pump's GDS around the compiled arrays")
     pump_layout.add_argument("--netlist", default="build/chargepump/chargepump.spice")
     pump_layout.add_argument("--arrays", default="build/arrays")

@@ -8,10 +8,13 @@ KIT = "ihp-sg13g2"
 # GDS layers as (layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+GATPOLY_PIN = (5, 2)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
@@ -37,6 +40,7 @@ NWELL = (31, 0)
 NBULAY = (32, 0)
 THICKGATEOX = (44, 0)
 SUBSTRATE = (40, 0)
+PR_BOUNDARY = (189, 4)
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
