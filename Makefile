@@ -21,6 +21,7 @@ PUMP_SIZES := sizing/chargepump.toml
 PUMP_TEMPLATE := cells/chargepump.sp.in
 PUMP_TARGETS := sizing/pump_targets.toml
 CELL_SIZES := sizing/logic_cells.toml
+CELL_LAYOUT := cells/logic_layout.toml
 CELLS := inv nand2 nor2 dffr
 ARRAYS := pump_up_array pump_dn_array
 SOURCES := $(shell find src -name '*.py')
@@ -61,8 +62,13 @@ $(BUILD)/chargepump/chargepump.gds: $(BUILD)/chargepump/chargepump.spice $(BUILD
 $(BUILD)/chargepump/chargepump.spice: $(PUMP_TEMPLATE) $(PUMP_SIZES) $(wildcard src/buttress/chargepump/*.py) src/buttress/kit.py | $(ENVIRONMENT)
 	$(PYTHON) -m buttress pump --template $(PUMP_TEMPLATE) --sizes $(PUMP_SIZES) --out $@
 
-# The logic cells' sized netlists, every size a plain number
-cells: $(BUILD)/cells/.netlists
+# The logic cells' sized netlists, every size a plain number, their row-cell layouts and the test row
+# that abuts every pair of them
+cells: $(BUILD)/cells/.netlists $(BUILD)/cells/.layouts
+
+$(BUILD)/cells/.layouts: $(BUILD)/cells/.netlists $(CELL_LAYOUT) $(wildcard src/buttress/cells/*.py) src/buttress/arrays/layout.py src/buttress/kit.py
+	$(PYTHON) -m buttress cell-layout --description $(CELL_LAYOUT) --netlists $(BUILD)/cells --out $(BUILD)/cells
+	touch $@
 
 $(BUILD)/cells/.netlists: $(CELL_SIZES) $(CELLS:%=cells/%.sp.in) $(wildcard src/buttress/cells/*.py) src/buttress/chargepump/netlist.py | $(ENVIRONMENT)
 	$(PYTHON) -m buttress cells --sizes $(CELL_SIZES) --out $(BUILD)/cells
