@@ -210,3 +210,30 @@ def _above(plan):
     for pin in plan.stubs:
         pins.setdefault(pin.index, {})[pin.side] = pin.net
     return [(here["top"], here["bottom"]) for here in pins.values() if "top" in here and "bottom" in here]
+
+
+@pytest.mark.parametrize("tracks, fits", [(3, True), (2, False)])
+def test_row_too_low_for_the_well(tracks, fits):
+    # Two tracks leave less than NW.d1 between the NWell edge under the widest pmos and the widest nmos
+    row = description.Row(tracks, {"pmos": 1.5, "nmos": 0.6})
+    if fits:
+        assert layout.Geometry(row).height == 4800
+        return
+    with pytest.raises(LayoutError, match="a row of 2 tracks puts the NWell edge closer than NW.d1"):
+        layout.Geometry(row)
+
+
+def test_row_needs_a_track(tmp_path):
+    path = tmp_path / "row.toml"
+    path.write_text(DESCRIPTION.read_text().replace("tracks = 6", "tracks = 0"))
+    with pytest.raises(LayoutError, match="row.tracks = 0 is not a whole number of at least 1"):
+        description.read_row(path)
+
+
+def test_every_cell_described(built, tmp_path):
+    folder, _ = built
+    text = DESCRIPTION.read_text()
+    path = tmp_path / "short.toml"
+    path.write_text(text[:text.index("[cell.nor2]")])
+    with pytest.raises(LayoutError, match="describes no nor2, dffr"):
+        layout.build(path, folder, tmp_path / "out")
