@@ -237,3 +237,26 @@ def test_every_cell_described(built, tmp_path):
     path.write_text(text[:text.index("[cell.nor2]")])
     with pytest.raises(LayoutError, match="describes no nor2, dffr"):
         layout.build(path, folder, tmp_path / "out")
+
+
+def test_via_pads_keep_off_crowded_tracks(built):
+    # At the widest devices the outer tracks lie too near the contacts of the far row for a via pad
+    folder, _ = built
+    row, _ = description.read_row(DESCRIPTION)
+    crowded = layout.Geometry(row).crowded()
+    assert crowded == {"pmos": {0}, "nmos": {row.tracks - 1}}
+    for name in CELLS:
+        found = description.read_netlist(folder / f"{name}.spice", name)
+        _, cell = description.read_cell(DESCRIPTION, name, found)
+        plan = channel.plan(cell, found, row, crowded)
+        contacted = {column.index: column.nets for column in plan.diffusions}
+        for pin in plan.stubs:
+            nets = contacted.get(pin.index)
+            if nets and pin.side == "bottom" and nets["pmos"]:
+                assert plan.tracks[pin.net] not in crowded["pmos"], (name, pin)
+            if nets and pin.side == "top" and nets["nmos"]:
+                assert plan.tracks[pin.net] not in crowded["nmos"], (name, pin)
+        if name == "nand2":
+            cell.tracks = {"Y": 0}
+            with pytest.raises(LayoutError, match="nand2: tracks puts Y on track 0, too near the contacts"):
+                channel.plan(cell, found, row, crowded)

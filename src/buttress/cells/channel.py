@@ -63,7 +63,10 @@ def columns(cell):
     return width, gates, diffusions
 
 
-def plan(cell, netlist, row):
+def plan(cell, netlist, row, crowded=None):
+    """Contacts, bridges, trunks and tracks of one cell. crowded gives, for each row, the tracks too near
+    its widest devices for a via pad under or over one of its contacts."""
+    crowded = crowded or {"pmos": set(), "nmos": set()}
     width, gates, diffusions = columns(cell)
     ports = set(netlist.ports) - set(SUPPLIES.values())
 
@@ -132,7 +135,16 @@ def plan(cell, netlist, row):
         here = {pin.side: pin.net for pin in stubs if pin.index == index}
         if "top" in here and "bottom" in here:
             above.add((here["top"], here["bottom"]))
-    tracks = assign(cell.name, trunks, above, row.tracks, cell.tracks)
+    # A stub's via pad stays off the tracks next to a contact of the other row in its column
+    barred = {}
+    contacted = {column.index: column.nets for column in diffusions}
+    for pin in stubs:
+        nets = contacted.get(pin.index)
+        if nets and pin.side == "bottom" and nets["pmos"]:
+            barred.setdefault(pin.net, set()).update(crowded["pmos"])
+        if nets and pin.side == "top" and nets["nmos"]:
+            barred.setdefault(pin.net, set()).update(crowded["nmos"])
+    tracks = assign(cell.name, trunks, above, row.tracks, cell.tracks, barred)
     return Plan(width, gates, diffusions, bridges, trunks, stubs, tracks)
 
 
@@ -140,12 +152,15 @@ def _fits(span, taken):
     return all(span[0] >= other[1] + TRACK_GAP or span[1] <= other[0] - TRACK_GAP for other in taken)
 
 
-def assign(name, trunks, above, count, fixed):
+def assign(name, trunks, above, count, fixed, barred=None):
     """Tracks by the left-edge rule from the top down, each net below every net that must lie above it."""
+    barred = barred or {}
     tracks = {}
     for net, track in fixed.items():
         if net not in trunks:
             raise LayoutError(f"{name}: tracks pins {net}, which needs no track")
+        if track in barred.get(net, ()):
+            raise LayoutError(f"{name}: tracks puts {net} on track {track}, too near the contacts beside its via")
         if not _fits(trunks[net], [trunks[other] for other, t in tracks.items() if t == track]):
             raise LayoutError(f"{name}: tracks puts {net} over another net on track {track}")
         tracks[net] = track
@@ -157,11 +172,11 @@ def assign(name, trunks, above, count, fixed):
         taken = [trunks[net] for net, t in tracks.items() if t == track]
         ready = [net for net in trunks if net not in tracks
                  and all(upper in tracks and tracks[upper] < track for upper, lower in above if lower == net)]
-        if not ready and not taken:
+        if not ready and not taken and track not in set().union(*barred.values()):
             waiting = sorted(set(trunks) - set(tracks))
             raise LayoutError(f"{name}: the nets {waiting} must each lie above another; reorder the columns")
         for net in sorted(ready, key=lambda n: trunks[n]):
-            if _fits(trunks[net], taken):
+            if track not in barred.get(net, ()) and _fits(trunks[net], taken):
                 tracks[net] = track
                 taken.append(trunks[net])
         track += 1

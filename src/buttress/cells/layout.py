@@ -26,6 +26,7 @@ PAD_TO_ACTIV = 220  # a poly contact's centre to device Activ: Cnt.e and half a 
 NMOS_BOTTOM = TAP_HALF + PSD_OVER_TAP + PSD_TO_NGATE
 PMOS_TOP_GAP = TAP_HALF + PSD_TO_NTAP + PSD_OVER_PGATE
 STRAP = 160
+M1_SPACE = 180  # M1.b
 VIA_PAD = (210, 290)  # Metal1 around a Via1 on a strap: V1.c across, V1.c1 along
 GATE_PAD = (360, 260)  # Metal1 over a poly contact and its Via1, large enough for M1.d
 TRUNK = 200
@@ -56,7 +57,7 @@ class Geometry:
 
     def __init__(self, row):
         self.tracks = row.tracks
-        widest = {kind: _nm(w) for kind, w in row.w_max.items()}
+        self.widest = widest = {kind: _nm(w) for kind, w in row.w_max.items()}
         self.first_track = _up(NMOS_BOTTOM + widest["nmos"] + PAD_TO_ACTIV, PITCH)
         highest = self.first_track + (row.tracks - 1) * PITCH
         self.height = _up(highest + PAD_TO_ACTIV + widest["pmos"] + PMOS_TOP_GAP, PITCH)
@@ -70,6 +71,14 @@ class Geometry:
 
     def track_y(self, track):
         return self.first_track + (self.tracks - 1 - track) * PITCH
+
+    def crowded(self):
+        """For each row, the tracks whose via pads would come closer than M1.b to its widest devices' contacts."""
+        lowest_pmos = self.pmos_top - self.widest["pmos"]
+        highest_nmos = NMOS_BOTTOM + self.widest["nmos"]
+        half = VIA_PAD[1] // 2
+        return {"pmos": {k for k in range(self.tracks) if lowest_pmos - self.track_y(k) - half < M1_SPACE},
+                "nmos": {k for k in range(self.tracks) if self.track_y(k) - half - highest_nmos < M1_SPACE}}
 
 
 class Parts:
@@ -134,7 +143,7 @@ class Drawn:
 def draw(netlist, cell_description, row, geometry, folder, library):
     """One row cell, added to the gdstk library with its device copies."""
     name = cell_description.name
-    plan = channel.plan(cell_description, netlist, row)
+    plan = channel.plan(cell_description, netlist, row, geometry.crowded())
     width, height = plan.width * PITCH, geometry.height
     parts = Parts(name, folder)
 
@@ -181,20 +190,20 @@ def draw(netlist, cell_description, row, geometry, folder, library):
         if p and p == n:
             _box(top, METAL1, x - STRAP // 2, ends["nmos"][0], x + STRAP // 2, ends["pmos"][1])
             if through:
-                _via1(top, x, geometry.track_y(plan.tracks[p]), VIA_PAD)
+                _strap_via(top, x, geometry.track_y(plan.tracks[p]), ends["nmos"][1], ends["pmos"][0])
             continue
         if p == SUPPLIES["pmos"]:
             _box(top, METAL1, x - STRAP // 2, ends["pmos"][0], x + STRAP // 2, height)
         elif (column.index, "top") in stubs:
             y = geometry.track_y(plan.tracks[p])
             _box(top, METAL1, x - STRAP // 2, y, x + STRAP // 2, ends["pmos"][1])
-            _via1(top, x, y, VIA_PAD)
+            _strap_via(top, x, y, None, ends["pmos"][0])
         if n == SUPPLIES["nmos"]:
             _box(top, METAL1, x - STRAP // 2, 0, x + STRAP // 2, ends["nmos"][1])
         elif (column.index, "bottom") in stubs:
             y = geometry.track_y(plan.tracks[n])
             _box(top, METAL1, x - STRAP // 2, ends["nmos"][0], x + STRAP // 2, y)
-            _via1(top, x, y, VIA_PAD)
+            _strap_via(top, x, y, ends["nmos"][1], None)
 
     # Bridges across a break, inside the row
     for kind, left, right, net in plan.bridges:
@@ -256,6 +265,17 @@ def draw(netlist, cell_description, row, geometry, folder, library):
 
     library.add(top)
     return Drawn(name, top, width, height, pins, len(placed)), plan
+
+
+def _strap_via(cell, x, y, below, above):
+    """A Via1 on a strap, its pad widened on to the contact column below or above where the gap between
+    them would be a notch narrower than M1.b."""
+    _via1(cell, x, y, VIA_PAD)
+    half = VIA_PAD[1] // 2
+    if below is not None and y - half - below < M1_SPACE:
+        _box(cell, METAL1, x - VIA_PAD[0] // 2, below, x + VIA_PAD[0] // 2, y)
+    if above is not None and above - y - half < M1_SPACE:
+        _box(cell, METAL1, x - VIA_PAD[0] // 2, y, x + VIA_PAD[0] // 2, above)
 
 
 def _gate_contact(cell, x, y):
