@@ -21,6 +21,7 @@ PUMP_SIZES := sizing/chargepump.toml
 PUMP_TEMPLATE := cells/chargepump.sp.in
 PUMP_TARGETS := sizing/pump_targets.toml
 CELL_SIZES := sizing/logic_cells.toml
+CELL_TARGETS := sizing/logic_targets.toml
 CELL_LAYOUT := cells/logic_layout.toml
 CELLS := inv nand2 nor2 dffr
 ARRAYS := pump_up_array pump_dn_array
@@ -29,7 +30,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RELEASED := signoff/chargepump.toml
 PUMP_RUN := $(BUILD)/signoff/chargepump
 
-.PHONY: all arrays devices size pump solution cells check-arrays check-devices check-prediction check-datasheet pictures plots \
+.PHONY: all arrays devices size pump solution cells check-arrays check-devices check-prediction check-cells check-datasheet pictures plots \
 	pump-plot pump-loop datasheet release-pump test pytest signoff clean
 
 all: arrays devices size pump solution cells
@@ -88,17 +89,23 @@ $(BUILD)/devices/.done: $(DEVICE_SETTINGS) $(wildcard src/buttress/devices/*.py)
 	$(PYTHON) -m buttress devices build $(DEVICE_SETTINGS) --out $(BUILD)/devices
 	touch $@
 
-# The pump's sizing from the device data. The arrays and the pump are built from the committed copies
+# The pump's and the logic cells' sizing from the device data. The arrays and the pump are built from the committed copies
 # in sizing/, which signoff holds equal to these.
 size: $(BUILD)/sizing/.done
 
-$(BUILD)/sizing/.done: $(BUILD)/devices/.done $(PUMP_TARGETS) $(wildcard src/buttress/sizing/*.py) $(wildcard src/buttress/arrays/*.py)
+$(BUILD)/sizing/.done: $(BUILD)/devices/.done $(PUMP_TARGETS) $(CELL_TARGETS) $(wildcard src/buttress/sizing/*.py) $(wildcard src/buttress/arrays/*.py)
 	$(PYTHON) -m buttress size --targets $(PUMP_TARGETS) --devices $(BUILD)/devices --out $(BUILD)/sizing
+	$(PYTHON) -m buttress size-cells --targets $(CELL_TARGETS) --devices $(BUILD)/devices --out $(BUILD)/sizing/logic_cells.toml
 	touch $@
 
 # The sizing's predictions against a 40-sample Monte Carlo of the sized pump
 check-prediction: size arrays pump
 	$(PYTHON) -m buttress check-prediction --predictions $(BUILD)/sizing/predictions.toml --out $(BUILD)/sizing/monte_carlo
+
+# The cells' switching thresholds from the tables against a direct DC run of the sized netlists
+check-cells: devices cells
+	$(PYTHON) -m buttress check-cells --targets $(CELL_TARGETS) --devices $(BUILD)/devices --sizes $(CELL_SIZES) \
+	  --netlists $(BUILD)/cells --out $(BUILD)/cells/thresholds
 
 # Table lookup, Pelgrom fit and mirror Monte Carlo against their second sources
 check-devices: devices
@@ -150,10 +157,10 @@ check-datasheet: pump
 	  --out $(BUILD)/datasheet/chargepump_datasheet.rst --picture $(BUILD)/datasheet/chargepump_ports.png \
 	  --against doc/chargepump_datasheet.rst
 
-test: pytest check-arrays check-devices check-prediction signoff check-datasheet
+test: pytest check-arrays check-devices check-prediction check-cells signoff check-datasheet
 
 # Some tests read the built gm/ID tables and the pump's extraction
-pytest: devices pump
+pytest: devices pump cells
 	$(PYTHON) -m pytest -q
 
 signoff: all

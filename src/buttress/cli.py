@@ -105,6 +105,38 @@ def _cell_layout(args):
     return 0
 
 
+def _size_cells(args):
+    from .sizing import logic
+
+    result = logic.size(logic.read_targets(args.targets), f"{args.devices}/tables")
+    print(result["log"].text())
+    print(f"logic cells: sizes {logic.write(result, args.out)}")
+    return 0
+
+
+def _check_cells(args):
+    from .devices import spice
+    from .devices.table import Tables
+    from .sizing import logic
+    from .chargepump.netlist import read_sizes
+
+    targets = logic.read_targets(args.targets)
+    devices = logic.Devices(Tables(f"{args.devices}/tables"), targets["corner"], targets["temperature"],
+                            targets["length_um"])
+    predicted = logic.thresholds(devices, read_sizes(args.sizes), targets["vdd"])
+    deck = logic.direct_deck(args.netlists, targets["vdd"], targets["corner"], targets["temperature"])
+    direct = logic.read_direct(spice.run(deck, args.out, "thresholds"))
+    print(f"switching thresholds at {targets['corner']}, {targets['vdd']:g} V and {targets['temperature']:g} C")
+    print(f"{'input':10} {'tables':>8} {'direct':>8} {'diff':>8}")
+    rows = logic.compare(predicted, direct, targets["vdd"], targets["threshold_limit_mv"],
+                         targets["direct_agreement_mv"])
+    for name, table, found, difference in rows:
+        print(f"{name:10} {table:8.3f} {found:8.3f} {difference:+6.0f} mV")
+    print(f"check-cells: PASS, every direct threshold within {targets['threshold_limit_mv']:g} mV of VDD / 2 and "
+          f"the tables within {targets['direct_agreement_mv']:g} mV of it")
+    return 0
+
+
 def _pump_layout(args):
     from .chargepump import layout
 
@@ -217,6 +249,19 @@ def main(argv=None):
     pump.add_argument("--sizes", default="sizing/chargepump.toml")
     pump.add_argument("--out", default="build/chargepump/chargepump.spice")
     pump.set_defaults(run=_pump)
+    sizing_cells = commands.add_parser("size-cells", help="size the logic cells from the gm/ID tables")
+    sizing_cells.add_argument("--targets", default="sizing/logic_targets.toml")
+    sizing_cells.add_argument("--devices", default="build/devices")
+    sizing_cells.add_argument("--out", default="build/sizing/logic_cells.toml")
+    sizing_cells.set_defaults(run=_size_cells)
+    checked_cells = commands.add_parser("check-cells",
+                                        help="the logic cells' switching thresholds from the tables against a direct DC run")
+    checked_cells.add_argument("--targets", default="sizing/logic_targets.toml")
+    checked_cells.add_argument("--devices", default="build/devices")
+    checked_cells.add_argument("--sizes", default="sizing/logic_cells.toml")
+    checked_cells.add_argument("--netlists", default="build/cells")
+    checked_cells.add_argument("--out", default="build/cells/thresholds")
+    checked_cells.set_defaults(run=_check_cells)
     cells = commands.add_parser("cells", help="write the logic cells' sized netlists")
     cells.add_argument("--templates", default="cells")
     cells.add_argument("--sizes", default="sizing/logic_cells.toml")
