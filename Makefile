@@ -115,10 +115,11 @@ check-devices: devices
 check-arrays: arrays
 	$(PYTHON) -m buttress check $(ARRAY_SPEC) --gds-dir $(BUILD)/arrays
 
-# Committed pictures for doc/arrays.rst and doc/chargepump.rst, rendered again after a layout change
-pictures: arrays pump
+# Committed pictures for doc/arrays.rst, doc/chargepump.rst and doc/logic_cells.rst, rendered again after a layout change
+pictures: arrays pump cells
 	for array in $(ARRAYS); do $(PYTHON) -m buttress picture $(BUILD)/arrays/$$array.gds doc/images/$$array.png || exit 1; done
 	$(PYTHON) -m buttress picture $(BUILD)/chargepump/chargepump.gds doc/images/chargepump.png --width 1000
+	$(PYTHON) -m buttress picture $(BUILD)/cells/logic_test_row.gds doc/images/logic_test_row.png --width 1400 --slices 8
 
 # Committed plots for doc/devices.rst, drawn again after the tables change
 plots: devices

@@ -139,6 +139,20 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
      - The array is budgeted with narrow-strip MIM dummies.
      - Not built yet: the loop filter array and the area stretch row are pending. The symmetry check
        as it stands needs every dummy on the unit grid (Pump arrays, Limits of the checks).
+   * - 12
+     - The plan's bias block sank the pump's IBIAS. The signed-off pump takes IBIAS into its own NMOS
+       reference units, so a second sink on that node pulls it to VSS and Icp, the cascode bias and
+       the buffer's tail current all fall to zero. An offset current sourced into the VCO's summing
+       node would subtract from the V-to-I current and leave about one seventh of the current meant
+       for lock. The PFD's current-starved delay line had no bias input.
+     - high
+     - The bias block sources 2 uA into IBIAS from a PMOS mirror that stays saturated at 3.0 V, sinks
+       IOFFSET from the VCO's summing node so that the two currents add, and biases the PFD's delay
+       line through an IDELAY port. The port lists of the bias block, the VCO and the PFD carry them.
+     - Not built yet: the bias block (bias_currents, its IBIAS direction and value at 3.0 V), the VCO
+       (vco_tuning with IOFFSET fed as the bias block feeds it) and the PFD (pfd_timing with IDELAY)
+       are pending, as are the PLL's lock rows. The own logic cells that the PFD will be built from
+       exist (Logic cells).
    * - 13
      - The pump's DC bench runs 445 times in a sign-off (45 grid points and 400 Monte Carlo
        samples). Even at 2 s a run these take 7.4 minutes on two cores, and with its other groups
@@ -154,6 +168,28 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        2 s, not the 1.5 s aimed at. The stored file is held equal to the build by the [[rebuilt]]
        entry of signoff/chargepump.toml. The group times printed by .ci/run put the pump's whole
        sign-off at 963 s on two cores, 16 minutes against the 15 budgeted (Charge pump, Run time).
+   * - 14
+     - With a Vref / R bias, an rppd-degenerated V-to-I and an rppd loop resistor, the crossover goes
+       as 1/rppd. The locked corners move it by +12 % at bcs and -20 C and by -10 % at wcs and 85 C.
+       With an NMOS Vgs as Vref it reaches 1.20 and 0.82 of nominal before Kvco's own spread, which
+       leaves 10 % of the plus or minus 30 % budget.
+     - low
+     - The 1/rppd term is counted in the plus or minus 30 % budget, Vref is a PMOS source-gate
+       voltage (1.11 and 0.90 of nominal), and the VCO and bias benches print Icp Kvco R at every
+       corner.
+     - Not built yet: the bias block and the VCO, whose benches will print the product over the grid,
+       are pending.
+   * - 15
+     - A PFD reset delay of inverters loaded by MOS capacitors spreads by a ratio of about 1.9
+       between ss at 3.0 V and 85 C and ff at 3.6 V and -20 C. That leaves 5 % of the 10 to 20 ns
+       window for the capacitor, the logic delays and mismatch.
+     - low
+     - The delay line is current-starved from the bias block's IDELAY, a ratio of about 1.5 with a
+       PMOS reference, and the window's lower end is held above the pump's measured turn-on time.
+     - Not built yet: the PFD and its pfd_timing bench are pending. The pump's turn-on time is
+       measured by pump_switching (turn_on row of signoff/chargepump.toml). The logic delays inside
+       the window come from the own cells, whose delays at tt, ss and ff are printed by the
+       logic_cells bench of signoff/pll.toml (Logic cells, Delays).
    * - 16
      - With VCTRL at 1.0 V the extracted buffer of the first layout oscillated at about 850 kHz with
        1.5 V peak to peak on the dummy node at every corner, and at tt also at 1.2 and 1.3 V. A 1 fC

@@ -42,7 +42,10 @@ def _check(args):
 def _picture(args):
     from .arrays import picture
 
-    path, width, height = picture.render(args.gds, args.png, args.width)
+    if args.slices > 1:
+        path, width, height = picture.render_slices(args.gds, args.png, args.width, args.slices)
+    else:
+        path, width, height = picture.render(args.gds, args.png, args.width)
     print(f"{args.gds}: picture {path}, {width} x {height} px")
     return 0
 
@@ -237,6 +240,7 @@ def main(argv=None):
     render.add_argument("gds")
     render.add_argument("png")
     render.add_argument("--width", type=int, default=1200)
+    render.add_argument("--slices", type=int, default=1, help="cut a long row into this many stacked slices")
     render.set_defaults(run=_picture)
     devices = commands.add_parser("devices", help="gm/ID tables, Pelgrom fit and their second sources")
     devices.add_argument("action", choices=("build", "check", "plot"))

@@ -9,11 +9,11 @@ every block.
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's sizing, the arrays, the charge pump's sized netlist and layout, its extraction with the parallel devices merged, and the pump testbench's stored operating point from source into build/ |
-| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, then `signoff run` on every configuration in signoff/ (the charge pump's with `--release`, as `make release-pump` runs it), and last checks that the committed pump datasheet equals the one that this run gives |
+| `make` | builds the gm/ID tables, the Pelgrom fit, the pump's and the logic cells' sizing, the arrays, the charge pump's sized netlist and layout, its extraction with the parallel devices merged, the pump testbench's stored operating point, and the logic cells' netlists and layouts with their test row from source into build/ |
+| `make test` | runs the pytest suite, the placement-symmetry and guard-ring checks of every array, the device data's checks against their second sources, the sizing's prediction check, the logic cells' switching thresholds against a direct DC run, then `signoff run` on every configuration in signoff/ (the charge pump's with `--release`, as `make release-pump` runs it), and last checks that the committed pump datasheet equals the one that this run gives |
 
-`make check-arrays`, `make check-devices` and `make check-prediction` run those checks alone. `make pictures` renders the
-pictures of doc/arrays.rst and doc/chargepump.rst again from the built GDS, `make plots` draws the plots of
+`make check-arrays`, `make check-devices`, `make check-prediction` and `make check-cells` run those checks alone. `make pictures`
+renders the pictures of doc/arrays.rst, doc/chargepump.rst and doc/logic_cells.rst again from the built GDS, `make plots` draws the plots of
 doc/devices.rst again from the tables, and `make pump-plot` runs the pump's testbench at every corner
 and draws the plot of doc/chargepump.rst. `make pump-loop` writes the phase margins of the
 pump's dummy-node buffer at every corner into doc/pump_loop.rst. `make check-datasheet` compares the
@@ -44,6 +44,15 @@ netlist, and feed IBIAS with 2 uA. The release is cut only when signoff/pending 
 specification requires. Until then the row plan:release:chargepump stays in signoff/pending, as do the
 PLL's rows.
 
+## The PLL's sign-off
+
+signoff/pll.toml is the PLL's configuration. It includes the PLL's locked limits and, through its
+variable coverage, the landing limits (the default) or the release limits (`-D coverage=release`),
+and names its run pll-landing or pll-release. It holds the own logic cells (inv, nand2, nor2 and the
+flip-flop dffr, doc/logic_cells.rst) and their test row, each clean in DRC, LVS and extraction, and
+their benches logic_cells and dffr_toggle. The PLL's own rows stay in signoff/pending until the loop
+is built, so its run ends SIGNOFF OPEN.
+
 ## Set-up
 
 `make` sets up the Python environment itself. It creates .venv and installs the project into it with
@@ -69,12 +78,12 @@ and prints signoff/pending.
 
 | folder | contents |
 |---|---|
-| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), the pump's sizing and prediction check, array compiler and netlister, the pump's netlist writer and layout |
-| cells/ | hand-written SPICE of own cells, such as the charge pump's template |
+| src/buttress/ | the tool: kit access, device data (gm/ID tables and Pelgrom fit), the pump's and the logic cells' sizing, the pump's prediction check, array compiler and netlister, the pump's netlist writer and layout, the logic cells' netlist writer and row-cell layout generator |
+| cells/ | hand-written SPICE templates of own cells (the charge pump, inv, nand2, nor2 and dffr) and the logic cells' layout description (logic_layout.toml) |
 | benches/ | ngspice testbenches named in the sign-off configurations, and the pump testbench's stored operating point (pump_currents.nodeset, written by `buttress solution`) |
-| sizing/ | design targets and settings (the device sweeps, the pump's targets, the locked accuracy bound) and the sizing views that `buttress size` writes (pump_arrays.toml, chargepump.toml, predictions.toml) |
+| sizing/ | design targets and settings (the device sweeps, the pump's and the logic cells' targets, the locked accuracy bound) and the sizing views that `buttress size` and `buttress size-cells` write (pump_arrays.toml, chargepump.toml, predictions.toml, logic_cells.toml) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes (device data, the pump's sizing, the arrays and their checks, the charge pump), the pump's datasheet with its written part (chargepump_datasheet.toml) and its example deck, and the design review |
+| doc/ | design notes (device data, the pump's sizing, the arrays and their checks, the charge pump, the logic cells), the pump's datasheet with its written part (chargepump_datasheet.toml) and its example deck, and the design review |
 | tests/ | the pytest suite, with own inputs in tests/cases/, files from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
 
 The files under signoff/*.limits.toml and sizing/accuracy.toml are locked copies of the
