@@ -46,6 +46,8 @@ foreach node clk q
   let up_$node = (was lt half) * (now ge half)
   let down_$node = (was ge half) * (now lt half)
 end
+* ngspice takes a vector of the same name in place of a define's argument, so the arguments have
+* names of their own.
 define first(edge_times, edge_kind, edge_after) vecmin(edge_kind * (edge_times gt edge_after) * edge_times + (1 - edge_kind * (edge_times gt edge_after)))
 
 * EDGE COUNTS

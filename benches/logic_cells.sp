@@ -110,6 +110,8 @@ foreach node a b y_inv y_nand2 y_nor2 clk q_capture
   let up_$node = (was lt half) * (now ge half)
   let down_$node = (was ge half) * (now lt half)
 end
+* ngspice takes a vector of the same name in place of a define's argument, so the arguments have
+* names of their own.
 define first(edge_times, edge_kind, edge_after) vecmin(edge_kind * (edge_times gt edge_after) * edge_times + (1 - edge_kind * (edge_times gt edge_after)))
 define delay(in_times, in_kind, out_times, out_kind, arc_after) first(out_times, out_kind, first(in_times, in_kind, arc_after)) - first(in_times, in_kind, arc_after)
 
