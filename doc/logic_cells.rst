@@ -192,11 +192,121 @@ right (``make pictures``, generated from the GDS).
 .. image:: images/logic_test_row.png
    :width: 100%
 
+Benches
+-------
+
+Both benches instantiate the extracted cells and run in transient at every corner of the run. Each
+function figure is 1 when every check of it passed, and the own rows of signoff/pll.toml hold each
+at 1, binding. The delays are printed as stretch rows with a bound of 5 ns, which only catches a
+measurement gone astray.
+
+- logic_cells takes inv, nand2 and nor2 through their truth tables in rows of 10 ns, one input moving
+  at a time, so every input switches both ways with the other input at its non-controlling level.
+  An output must lie above 0.9 VDD or below 0.1 VDD over the last 2 ns of each row. Every output
+  drives an inv and one input of a nand2.
+- The same bench clocks dffr at 50 MHz. dffr_capture requires Q to take the D of each rising edge
+  within 4.9 ns and keep it to the next edge while D moves in both clock phases, with QN the
+  opposite. dffr_hold stops the clock for 1 us high and 1 us low with a 1 and with a 0 stored, while
+  D moves. dffr_reset pulls RN low once with CLK high and once with CLK low while the clock runs, and
+  requires Q below 0.1 VDD and QN above 0.9 VDD within 2.9 ns, held through the clock edges, and a
+  capture again after RN rises. Each Q drives the CLK of a second dffr, as in the ripple divider.
+- dffr_toggle feeds QN back to D and clocks the flip-flop at 50 MHz, with Q driving the CLK of a
+  second toggling stage. divide_by is the number of rising CLK edges over the number of rising Q
+  edges in 64 clock periods and must be exactly 2, and toggle_periods requires every Q period in that
+  window within 0.1 ns of two clock periods.
+
+Delays are taken from half swing to half swing and, for the gates, the slower of the two inputs. The
+benches are tested on ideal stand-ins of known delay in tests/test_logic_benches.py, whose rise and
+fall differ by 100 ps, and the measured delays lie within 15 ps of the stand-in's. Stand-ins that
+capture on the falling edge, reset only on a clock edge, lose their state or divide by one or three
+fail their rows there.
+
+Every function row passed at all five corners in the release-coverage run ``signoff run
+signoff/pll.toml -D coverage=release`` on the tree of commit cd27faa, and the run's delays on the
+extracted cells are below. The landing run of the same tree gave the same values at tt, ss and ff.
+
+.. list-table:: Delays in ns on the extracted cells (signoff/pll.toml, release coverage, commit cd27faa)
+   :header-rows: 1
+
+   * - Arc
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - inv, Y rising
+     - 0.099
+     - 0.124
+     - 0.081
+     - 0.095
+     - 0.106
+   * - inv, Y falling
+     - 0.109
+     - 0.136
+     - 0.091
+     - 0.115
+     - 0.106
+   * - nand2, Y rising
+     - 0.105
+     - 0.134
+     - 0.087
+     - 0.101
+     - 0.113
+   * - nand2, Y falling
+     - 0.139
+     - 0.181
+     - 0.113
+     - 0.142
+     - 0.141
+   * - nor2, Y rising
+     - 0.129
+     - 0.178
+     - 0.102
+     - 0.122
+     - 0.142
+   * - nor2, Y falling
+     - 0.132
+     - 0.168
+     - 0.109
+     - 0.140
+     - 0.128
+   * - dffr, CLK to Q rising
+     - 0.305
+     - 0.414
+     - 0.230
+     - 0.296
+     - 0.319
+   * - dffr, CLK to Q falling
+     - 0.385
+     - 0.531
+     - 0.297
+     - 0.399
+     - 0.386
+   * - dffr toggling, CLK to Q rising
+     - 0.296
+     - 0.414
+     - 0.227
+     - 0.289
+     - 0.320
+   * - dffr toggling, CLK to Q falling
+     - 0.385
+     - 0.530
+     - 0.295
+     - 0.398
+     - 0.385
+
+The flip-flop's clock-to-Q delay is at most 0.53 ns, at ss, 3.0 V and 85 C, against the 10 ns half
+period of the 50 MHz clock.
+
 Sign-off
 --------
 
-signoff/pll.toml lists the four cells and the test row. Each is clean in DRC, LVS and extraction,
-and the own benches run on the extracted cells at every corner of the run.
+signoff/pll.toml lists the four cells and the test row, each clean in DRC, LVS and extraction in
+the runs above. It also plants two faults. In dffr_slave_phase_swapped the slave's transmission
+gate takes the master's clock phases, so both latches are open while CLK is low, and the
+dffr_capture row fails. In inverter_pmos_halved the committed sizing view carries half the
+inverter's PMOS width, and ``make check-cells`` fails on a threshold 182 mV below VDD / 2. The PLL's
+own rows stay in signoff/pending until the loop is built, so the run ends SIGNOFF OPEN.
 
 Simulation cost
 ---------------
