@@ -31,7 +31,7 @@ RELEASED := signoff/chargepump.toml
 PUMP_RUN := $(BUILD)/signoff/chargepump
 
 .PHONY: all arrays devices size pump solution cells check-arrays check-devices check-prediction check-cells check-datasheet pictures plots \
-	pump-plot pump-loop datasheet release-pump test pytest signoff clean
+	pump-plot pump-loop divider-cost datasheet release-pump test pytest signoff clean
 
 all: arrays devices size pump solution cells
 
@@ -128,6 +128,14 @@ plots: devices
 # Committed plot for doc/chargepump.rst, the bench at every corner without mismatch
 pump-plot: arrays pump
 	$(PYTHON) -m buttress pump-plot --out $(BUILD)/chargepump/plot --image doc/images/pump_currents.png
+
+# The cost study of doc/logic_cells.rst: four extracted flip-flops as a ripple divider, on one core
+divider-cost: cells
+	signoff extract signoff/pll.toml dffr
+	rm -rf $(BUILD)/divider_cost && mkdir -p $(BUILD)/divider_cost
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(BUILD)/divider_cost/
+	echo "set num_threads=1" >> $(BUILD)/divider_cost/.spiceinit
+	cd $(BUILD)/divider_cost && ngspice -b $(CURDIR)/doc/divider_cost.sp | grep -E "^(fb_period_us|Accepted timepoints|Rejected timepoints|Transient iterations|Transient analysis time) ="
 
 # Committed table doc/pump_loop.rst, the dummy-node buffer's loop gain at every corner and five VCTRL
 pump-loop: arrays pump

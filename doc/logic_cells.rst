@@ -315,7 +315,42 @@ Every PSP instance is evaluated at each Newton iteration of a PLL transient, so 
 directly in the loop's cost. The flip-flop has 24 instances, twice the 12 that the plan's estimate
 took for a DFFR. Six flip-flops (two in the PFD and four in the divider) then hold 144 instances,
 where the plan counted 72, and the PLL's estimate grows from about 190 to about 262 instances with
-the pump merged. That is 1.7 times the 150 instances at which the plan's cost target holds at 330
-points per us. A dynamic flip-flop of about 12 devices would meet the count, but its stored charge
-must last up to 5 us in the PFD, at every corner, and we keep the static one until the PLL
-schematic's cost run shows whether the target is missed.
+the pump merged.
+
+``make divider-cost`` runs doc/divider_cost.sp, four extracted flip-flops as the ripple divider of a
+3.2 MHz clock for 20 us at tt, on one core, at the plan's candidate setting (trap, reltol 1e-3,
+abstol 1e-15, vntol 1e-7, chgtol 1e-18). On the cells of commit cd27faa it gave:
+
+.. list-table:: Ripple divider of four extracted dffr, 20 us at tt (make divider-cost)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - PSP instances
+     - 96
+   * - accepted points per simulated us
+     - 553 (11,060 in 20 us, and 3,471 rejected)
+   * - Newton iterations per accepted point
+     - 4.4 (48,255 in all)
+   * - instance-iterations per simulated us
+     - 232,000
+   * - wall time per simulated us
+     - 1.1 to 1.3 s (21.3 to 25.9 s in three runs, beside other work)
+   * - output period
+     - 5.000 us, 16 clock periods
+
+The same deck with one inverter in place of the divider took 263 points per us, so about half of the
+divider's points come from the clock source's own 1 ns edges. At gear and reltol 1e-4 the divider
+took 1,982 points per us and 70 s, with the same output edges within 5 ps. Two things follow for the
+PLL's cost study.
+
+- The divider alone spends 232,000 instance-iterations per simulated us, above the 200,000 that the
+  plan allows the whole PLL. With about 262 instances at the divider's rate of points and iterations,
+  the PLL would cost about 3.2 times the target. A flip-flop of half the instances would bring the
+  PLL to about 190 instances, still 2.3 times the target, so the flip-flop alone cannot meet it. A
+  dynamic flip-flop of about 12
+  devices would need its stored charge to last up to 5 us in the PFD at every corner, and we keep the
+  static one until the PLL schematic's cost run decides where the cost is cut.
+- The schematic divider, without its wiring capacitance, stopped on "timestep too small" at node
+  x1.cn after 10.3 us at this setting, where the extracted one ran through. The convergence study of
+  the PLL must therefore be run on extracted blocks, or the schematic nodes given their wiring load.

@@ -17,7 +17,8 @@ renders the pictures of doc/arrays.rst, doc/chargepump.rst and doc/logic_cells.r
 doc/devices.rst again from the tables, and `make pump-plot` runs the pump's testbench at every corner
 and draws the plot of doc/chargepump.rst. `make pump-loop` writes the phase margins of the
 pump's dummy-node buffer at every corner into doc/pump_loop.rst. `make check-datasheet` compares the
-committed pump datasheet with the one that the last release run gives.
+committed pump datasheet with the one that the last release run gives. `make divider-cost` times four extracted
+flip-flops as a ripple divider on one core, the cost study of doc/logic_cells.rst.
 
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is still listed in signoff/pending, and the design is not signed off.
