@@ -180,8 +180,9 @@ also the Metal2 track pitch. The cell boundary is drawn on prBoundary.
      - 32
      - 95.85
 
-signoff's area figures are larger (17.8 um2 for inv) because the N-well reaches 0.77 um past the top
-edge and ThickGateOx 0.42 um past both sides, so that a flipped row above merges with them.
+signoff's area figures are larger (17.8 um2 for inv, 2.40 by 7.43 um) because the N-well reaches
+0.77 um above the top edge and ThickGateOx 0.42 um below the bottom edge and above the top one, so
+that they merge with those of a flipped row above or below.
 
 The test row logic_test_row places the eight variants (each cell as drawn and mirrored about the
 vertical axis) in a walk of 65 cells in which every ordered pair of variants abuts once, 64 junctions
