@@ -9,46 +9,57 @@ class PictureError(RuntimeError):
     pass
 
 
-def render(gds, png, width=1200):
-    """Render a GDS's top cell to a PNG through KLayout, with the kit's layer colours."""
-    import klayout.lay as lay
+def _top_box(gds):
+    """The box of the GDS's one top cell, in um."""
+    import klayout.db as db
 
-    gds, png = Path(gds), Path(png)
-    colours = kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    if not colours.is_file():
-        raise PictureError(f"{colours} does not exist")
+    gds = Path(gds)
     if not gds.is_file():
         raise PictureError(f"{gds} does not exist")
-
-    # LOAD AND CHECK
-    view = lay.LayoutView()
+    layout = db.Layout()
     try:
-        index = view.load_layout(str(gds), False)
+        layout.read(str(gds))
     except RuntimeError as error:
         raise PictureError(f"{gds} cannot be read: {error}") from None
-    tops = view.cellview(index).layout().top_cells()
+    tops = layout.top_cells()
     if len(tops) != 1:
         raise PictureError(f"{gds} has {len(tops)} top cells; a picture needs exactly one")
     box = tops[0].dbbox()
     if box.empty():
         raise PictureError(f"{gds}: top cell {tops[0].name} is empty")
+    return box
 
-    # VIEW
+
+def _save(gds, png, width, frame):
+    """One view of the GDS through frame, width pixels wide, with the kit's layer colours; returns its height."""
+    import klayout.lay as lay
+
+    colours = kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    if not colours.is_file():
+        raise PictureError(f"{colours} does not exist")
+    view = lay.LayoutView()
+    index = view.load_layout(str(gds), False)
+
     # The kit's colours are made for a dark background, and Metal2 (#ccccd9) is lost on white.
     view.load_layer_props(str(colours), index, False)
     view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    margin = MARGIN * max(box.width(), box.height())
-    frame = box.enlarged(margin, margin)
     view.zoom_box(frame)
-
-    # PICTURE
     height = max(1, round(width * frame.height() / frame.width()))
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(png), width, height, 0, 0, 0, frame, False)
     if not png.is_file() or png.stat().st_size == 0:
         raise PictureError(f"KLayout wrote no picture to {png}")
+    return height
+
+
+def render(gds, png, width=1200):
+    """Render a GDS's top cell to a PNG through KLayout, with the kit's layer colours."""
+    box = _top_box(gds)
+    margin = MARGIN * max(box.width(), box.height())
+    png = Path(png)
+    height = _save(Path(gds), png, width, box.enlarged(margin, margin))
     return png, width, height
 
 
@@ -63,24 +74,16 @@ def render_slices(gds, png, width=1400, slices=6, gap=6):
 
     if slices < 1:
         raise PictureError(f"{slices} slices: at least one is needed")
-    gds = Path(gds)
-    if not gds.is_file():
-        raise PictureError(f"{gds} does not exist")
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PictureError(f"{gds} has {len(tops)} top cells; a picture needs exactly one")
-    box = tops[0].dbbox()
-    if box.empty():
-        raise PictureError(f"{gds}: top cell {tops[0].name} is empty")
+    box = _top_box(gds)
     step = box.width() / slices
     margin = MARGIN * box.height()
     pieces = []
     with tempfile.TemporaryDirectory() as folder:
         for index in range(slices):
             frame = db.DBox(box.left + index * step, box.bottom - margin, box.left + (index + 1) * step, box.top + margin)
-            pieces.append(_frame(gds, Path(folder) / f"slice{index}.png", width, frame))
+            piece = Path(folder) / f"slice{index}.png"
+            _save(Path(gds), piece, width, frame)
+            pieces.append(image.imread(piece))
     rows = []
     for piece in pieces:
         rows += [piece, np.full((gap,) + piece.shape[1:], 0.35, dtype=piece.dtype)]
@@ -88,24 +91,3 @@ def render_slices(gds, png, width=1400, slices=6, gap=6):
     png.parent.mkdir(parents=True, exist_ok=True)
     image.imsave(png, np.vstack(rows[:-1]))
     return png, width, sum(piece.shape[0] for piece in pieces) + gap * (slices - 1)
-
-
-def _frame(gds, png, width, frame):
-    import klayout.lay as lay
-    import matplotlib.image as image
-
-    colours = kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    if not colours.is_file():
-        raise PictureError(f"{colours} does not exist")
-    view = lay.LayoutView()
-    index = view.load_layout(str(gds), False)
-    view.load_layer_props(str(colours), index, False)
-    view.set_config("background-color", "#000000")
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    view.zoom_box(frame)
-    height = max(1, round(width * frame.height() / frame.width()))
-    view.save_image_with_options(str(png), width, height, 0, 0, 0, frame, False)
-    if not png.is_file() or png.stat().st_size == 0:
-        raise PictureError(f"KLayout wrote no picture to {png}")
-    return image.imread(png)
