@@ -135,7 +135,12 @@ divider-cost: cells
 	rm -rf $(BUILD)/divider_cost && mkdir -p $(BUILD)/divider_cost
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(BUILD)/divider_cost/
 	echo "set num_threads=1" >> $(BUILD)/divider_cost/.spiceinit
-	cd $(BUILD)/divider_cost && ngspice -b $(CURDIR)/doc/divider_cost.sp | grep -E "^(fb_period_us|Accepted timepoints|Rejected timepoints|Transient iterations|Transient analysis time) ="
+	cd $(BUILD)/divider_cost && ngspice -b $(CURDIR)/doc/divider_cost.sp > divider_cost.out 2>&1 \
+	  || { echo "divider-cost: ngspice failed, see $(BUILD)/divider_cost/divider_cost.out"; exit 1; }
+	grep -q "^fb_period_us =" $(BUILD)/divider_cost/divider_cost.out \
+	  || { echo "divider-cost: the run printed no output period"; exit 1; }
+	grep -E "^(fb_period_us|Accepted timepoints|Rejected timepoints|Transient iterations|Transient analysis time) =" \
+	  $(BUILD)/divider_cost/divider_cost.out
 
 # Committed table doc/pump_loop.rst, the dummy-node buffer's loop gain at every corner and five VCTRL
 pump-loop: arrays pump

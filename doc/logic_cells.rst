@@ -71,7 +71,7 @@ sizing/ is held equal to it by the [[rebuilt]] entry of signoff/pll.toml.
 The rule is that every gate input switches within 100 mV of VDD / 2. The step fails when one does
 not, and the tests try it with a limit 1 mV inside and 1 mV outside the worst threshold.
 
-.. list-table:: Sizes written by buttress size-cells
+.. list-table:: Sizes written by buttress size-cells (make size on commit cd27faa, equal to the committed view)
    :header-rows: 1
 
    * - Device
@@ -156,7 +156,7 @@ also the Metal2 track pitch. The cell boundary is drawn on prBoundary.
 - The row height is drawn for PMOS up to 1.5 um and NMOS up to 0.6 um, so a new sizing within those
   widths keeps the height.
 
-.. list-table:: Cell sizes
+.. list-table:: Cell sizes, read from the GDS that make cells wrote on commit cd27faa
    :header-rows: 1
 
    * - Cell

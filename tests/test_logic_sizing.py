@@ -170,3 +170,11 @@ def test_direct_deck_names_every_input(tmp_path):
 def test_direct_deck_without_a_netlist_fails(tmp_path):
     with pytest.raises(SizingError, match="no such netlist"):
         logic.direct_deck(tmp_path, 3.3, "tt", 27)
+
+
+def test_gate_above_the_table_fails_rather_than_reading_off():
+    targets = logic.read_targets(TARGETS)
+    devices = logic.Devices(Tables(TABLES), "tt", 27, targets["length_um"])
+    assert devices.current("nmos", 0.0, 1.0) == 0.0
+    with pytest.raises(SizingError, match="above the table"):
+        devices.current("nmos", 3.7, 1.0)

@@ -65,11 +65,15 @@ class Devices:
         # Below the first VDS point of the table the device is taken as a resistor
         if vds < table.vds[1]:
             return self.current(device, vgs, table.vds[1], vsb) * vds / table.vds[1]
+        if vgs > table.vgs[-1] + 1e-9 or vds > table.vds[-1] + 1e-9:
+            raise SizingError(f"{device}: VGS = {vgs:g} V or VDS = {vds:g} V is above the table "
+                              f"({table.vgs[-1]:g} V)")
         vsb = min(vsb, table.vsb[-1])
         try:
             return table.lookup(self.lengths[device], vds, vsb, vgs=vgs)["id_w"]
         except TableError as error:
-            # Below the table's least current the device counts as off
+            # Below the table's least current the device counts as off; the VGS left outside the table
+            # here can only be below it
             text = str(error)
             if "no current above" in text or text.split(": ", 1)[-1].startswith("VGS"):
                 return 0.0
