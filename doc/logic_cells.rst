@@ -104,7 +104,7 @@ or more than 40 mV from the tables' value. A factor of 2 in a PMOS to NMOS ratio
 by about 200 mV in the tables (tests/test_logic_sizing.py), so the check catches a swapped or
 doubled width. The table below is its output on the committed sizes.
 
-.. list-table:: Switching thresholds at tt, 3.3 V and 27 C (make check-cells)
+.. list-table:: Switching thresholds at tt, 3.3 V and 27 C (make check-cells in the .ci/run of commit 0ef20d3)
    :header-rows: 1
 
    * - Input
