@@ -75,6 +75,14 @@ def test_pins_and_faults_are_listed(run, tmp_path):
     assert "     - LVS of pump_up_array" in text
 
 
+def test_note_sits_under_the_table_of_its_row(run, tmp_path):
+    text = write(run, tmp_path)
+    row = text.index("   * - supply_current:")
+    note = text.index("supply_current and pump_current_budget are taken with EN high.")
+    assert row < note < text.index("Own rows\n--------")
+    assert text.count("taken with EN high") == 1
+
+
 # BROKEN RUNS
 
 def test_missing_table_fails(run, tmp_path):
@@ -145,6 +153,26 @@ def test_lost_monte_carlo_bound_fails(run, tmp_path):
     values.write_text("".join(line for line in lines if "1.9444979035779952" not in line))
     with pytest.raises(DatasheetError, match="1 values at 'tt vdd=3.0, 3sigma of 40 samples', expected 2"):
         write(run, tmp_path)
+
+
+def with_note(tmp_path, note):
+    source = (ROOT / SOURCE).read_text()
+    head, tail = source.split("[[note]]", 1)
+    path = tmp_path / "source.toml"
+    path.write_text(head + note + "\n[[note]]" + tail)
+    return path
+
+
+def test_note_for_a_row_the_run_lacks_fails(run, tmp_path):
+    source = with_note(tmp_path, '[[note]]\nrow = "no_such_row"\ntext = "a note"\n')
+    with pytest.raises(DatasheetError, match="a note names no_such_row, which the run does not hold"):
+        datasheet.write(source, run, tmp_path / "sheet.rst", tmp_path / "pins.png", quiet=True)
+
+
+def test_note_without_text_fails(run, tmp_path):
+    source = with_note(tmp_path, '[[note]]\nrow = "supply_current"\n')
+    with pytest.raises(DatasheetError, match="a note needs a row and a text"):
+        datasheet.write(source, run, tmp_path / "sheet.rst", tmp_path / "pins.png", quiet=True)
 
 
 def test_failed_or_partial_run_fails(run, tmp_path):

@@ -448,6 +448,13 @@ def write(source_path, run_folder, out, picture, quiet=False):
     described_ports = [port["name"] for port in source["port"]]
     if sorted(described_ports) != sorted(ports):
         raise DatasheetError(f"{source_path}: ports {described_ports} differ from the cell's {ports}")
+    notes = source.get("note", [])
+    for note in notes:
+        if not isinstance(note.get("row"), str) or not isinstance(note.get("text"), str):
+            raise DatasheetError(f"{source_path}: a note needs a row and a text")
+    stray = sorted({note["row"] for note in notes} - {row.name for row in found})
+    if stray:
+        raise DatasheetError(f"{source_path}: a note names {', '.join(stray)}, which the run does not hold")
     labels = source["labels"]
     example = Path(source["example"])
     if not example.is_file():
@@ -509,6 +516,10 @@ def write(source_path, run_folder, out, picture, quiet=False):
                          row.status]
                         for row in members],
                        widths=[26, 10, 19, 19, 19, 7, 8])
+        names = {row.name for row in members}
+        for note in notes:
+            if note["row"] in names:
+                text += note["text"].strip().splitlines() + [""]
 
     # SWEEPS
     for sweep in source.get("sweep", []):
