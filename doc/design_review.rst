@@ -242,11 +242,11 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        turn-on at most 2.99 ns and turn-off at most 2.26 ns. tests/test_pump_switching.py checks both
        figures on stand-ins with known delays and tails.
    * - 30
-     - At fs, UPB and DNB 0.5 ns late fail switching_offset, inside the datasheet's 1 ns.
-       supply_current omits the start-voltage divider's current with EN low.
+     - A pump_switching run at fs with UPB and DNB 0.5 ns late fails switching_offset, inside the
+       datasheet's 1 ns. supply_current omits start-voltage divider current with EN low.
      - low
-     - The documents require aligned complements and state EN high.
-     - No bench skews the complements.
+     - Documents require aligned complements and state EN high.
+     - No bench skews complements.
 
 The review also found these sound: the loop formulas and values, the 0.5 V headroom sum of
 the UP stack, the need for a complementary input pair in the buffer, the charge-per-edge estimate of
