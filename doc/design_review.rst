@@ -242,7 +242,7 @@ the source gate area in row 6, is computed by hand from sizing/pump_arrays.toml.
        turn-on at most 2.99 ns and turn-off at most 2.26 ns. tests/test_pump_switching.py checks both
        figures on stand-ins with known delays and tails.
    * - 30
-     - A pump_switching run at fs with UPB and DNB 0.5 ns late fails switching_offset, inside the
+     - pump_switching at fs with UPB and DNB 0.5 ns late fails switching_offset, inside the
        datasheet's 1 ns. supply_current omits start-voltage divider current with EN low.
      - low
      - Documents require aligned complements and state EN high.
